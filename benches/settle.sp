@@ -37,7 +37,7 @@ vinn inn_src 0 pwl(0 {vdd/2+0.25} 75n {vdd/2+0.25} 75.1n {vdd/2-0.25}
 * ------------------------------------------------------------------------------
 * Run and settling times
 * ------------------------------------------------------------------------------
-.tran 0.1n 1500n
+.tran 0.1n 1500n 0 1n
 .control
 save v(outp) v(outn) v(ck2) v(vddd)
 run

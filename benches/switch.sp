@@ -10,13 +10,13 @@ Sutor switch bench: on-resistance of S1, S2 and S3 over the signal range
 * ------------------------------------------------------------------------------
 * Every switch is closed at once. S1 and S3 of a side then form one path from the
 * input to the output, split at the bottom plate, which is probed.
-vdda  vdda  0 {vdd}
-vph1  ph1   0 {vddd}
-vph1b ph1b  0 0
-vph1e ph1e  0 {vddd}
+vdda   vdda  0 {vdd}
+vph1   ph1   0 {vddd}
+vph1b  ph1b  0 0
+vph1e  ph1e  0 {vddd}
 vph1eb ph1eb 0 0
-vph2  ph2   0 {vddd}
-vph2b ph2b  0 0
+vph2   ph2   0 {vddd}
+vph2b  ph2b  0 0
 
 * ------------------------------------------------------------------------------
 * Signal level, 1 mV across each path
@@ -56,7 +56,7 @@ foreach name s1p s1n s2p s2n s3p s3n
   let least = 0
   let least = vecmin($name)
   if least <= 0
-    echo Error: $name is missing, zero or negative, so a node or a sign is wrong
+    echo Error: $name is missing or not positive so a node or a sign is wrong
     quit 1
   end
 end
@@ -91,7 +91,7 @@ foreach name s2p_vcmi s2n_vcmi
   let least = 0
   let least = vecmin($name)
   if least <= 0
-    echo Error: $name is missing, zero or negative, so a node or a sign is wrong
+    echo Error: $name is missing or not positive so a node or a sign is wrong
     quit 1
   end
 end

@@ -124,6 +124,13 @@ class Table:
         slope = (logs[2] - logs[1]) / (VDS_SWEPT[2] - VDS_SWEPT[1])
         return math.exp(logs[1] + slope * (vds - VDS_SWEPT[1]))
 
+    @staticmethod
+    def current_gain(row, vds_from, vds_to, steps=8):
+        """I(vds_to) / I(vds_from) at fixed gate voltage, from gds/ID."""
+        grid = np.linspace(vds_from, vds_to, steps + 1)
+        values = [Table.gds_id_at(row, v) for v in grid]
+        return math.exp(float(np.trapezoid(values, grid)))
+
     def density_for_gmid(self, l_um, gm_id, vsb=0.0):
         """Current density (uA/um) at which gm/ID takes the given value."""
         c = self.curve(l_um, vsb)

@@ -120,10 +120,14 @@ def noise_terms(alpha, zeta, z1, z2, cl, beta, kelvin, gamma=(1.0, 1.0, 1.0),
 
     gamma is the excess noise factor of each stage's driver, load_ratio the
     load noise over the driver noise (gamma_load gm_load / gamma gm).
-    The printed eq. 20 has zeta^4 in its denominator factor; integrating the
-    third-order form (the same factor as eq. 26 and 29) gives
-    1 + 2 alpha zeta^2 + alpha^2 zeta^2, which is used here. Eq. 26 and 29 are
-    taken as printed; both agree with the integral of eq. 25 and 28.
+
+    Eq. 20 as printed has zeta^4 in its last denominator factor; integrating
+    the third-order form gives 1 + 2 alpha zeta^2 + alpha^2 zeta^2, the same
+    factor as in eq. 26 and 29, which is used here. Eq. 26 integrates eq. 25,
+    which drops the right-half-plane zero gm3/Cm2 of eq. 22. That zero is not
+    far out when gm3 is only a few times gm1, so it is kept: it multiplies
+    eq. 26 by 1 + (1 + 2 alpha zeta^2)(z1 + z2)^2 / (zeta^2 z1^2 z2^2).
+    Eq. 29 is used as printed.
     """
     kt = BOLTZMANN * kelvin
     p = z1 * z2
@@ -131,10 +135,11 @@ def noise_terms(alpha, zeta, z1, z2, cl, beta, kelvin, gamma=(1.0, 1.0, 1.0),
     m = alpha * (z1 + z2 - 2 * p * zeta ** 2) - p
     b = (p * (alpha * zeta ** 2 * (p - 2 * z1 - 2 * z2) + (alpha - z1 - z2))
          + 2 * p * p * zeta ** 2 + alpha * (z1 ** 2 + z2 ** 2))
+    rhp_zero = 1 + (1 + 2 * alpha * zeta ** 2) * (z1 + z2) ** 2 / (zeta ** 2 * p * p)
     s1 = (kt * gamma[0] / (beta * cl) * (1 + load_ratio[0])
           * (alpha + alpha * zeta ** 2 * (z1 ** 2 + z2 ** 2 + 2 * alpha)
              + zeta ** 4 * p * p * (alpha + 2)) / (zeta ** 2 * f * abs(p)))
-    s2 = kt * gamma[1] / cl * (1 + load_ratio[1]) * m / (f * (z1 + z2))
+    s2 = kt * gamma[1] / cl * (1 + load_ratio[1]) * m / (f * (z1 + z2)) * rhp_zero
     s3 = kt * gamma[2] / cl * (1 + load_ratio[2]) * b * (1 + 2 * alpha * zeta ** 2) / (zeta ** 2 * p * p * f)
     return s1, s2, s3
 
@@ -331,7 +336,9 @@ def place(alpha, zeta, z1, z2, wn, amplifier, guess=None):
         return np.concatenate([(den[1:] - den_t[1:]) * scale[1:],
                                (num[1:] - num_t[1:]) * scale[1:3]])
 
-    solution, info, status, message = optimize.fsolve(residual, x0, full_output=True, xtol=1e-12)
+    with np.errstate(all="ignore"):
+        solution, info, status, message = optimize.fsolve(residual, x0, full_output=True,
+                                                          xtol=1e-12)
     if status != 1 or np.max(np.abs(residual(solution))) > 1e-6:
         raise ArithmeticError(f"pole placement did not converge: {message}")
     return replace(amplifier, **dict(zip(names, np.exp(solution))))

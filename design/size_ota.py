@@ -5,11 +5,16 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
+
+# the matrices are 3 x 3, so threads only add overhead
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import numpy as np
 from scipy import optimize
@@ -136,6 +141,16 @@ def operate(lib, device, corner, current, vds=0.45):
                  vgs=row["vgs"], vdsat=row["vdsat"], gamma=row["gamma"])
 
 
+def mirror_gain(lib, corner, reference, current, vds, vds_ref=None):
+    """Output over reference current of a mirror whose output sits at vds.
+
+    The reference is diode-connected (vds_ref = its Vgs unless given).
+    """
+    row = lib.table(reference.kind, corner).at_density(reference.l_um,
+                                                       current * 1e6 / reference.w_um)
+    return devices.Table.current_gain(row, row["vgs"] if vds_ref is None else vds_ref, vds)
+
+
 def fingers(w_um):
     ng = max(1, math.ceil(w_um / FINGER_MAX - 1e-9))
     return ng + (ng % 2) if ng > 1 else ng
@@ -166,11 +181,25 @@ class Sizes:
     cm1_side: float        # um, square cap_cmim
     cm2_side: float
 
-    def currents(self):
-        """Typical currents (A) that the mirrors set from 20 uA diodes."""
-        i5 = I_REF * self.m5.w_um / self.nb1.w_um
-        i9 = I_REF * self.m9.w_um / self.nb2.w_um
+    def currents(self, lib=None, corner="tt", scale=None):
+        """Currents (A) that the mirrors set from the 20 uA diodes.
+
+        Without lib the mirror ratios are taken as exact. With lib, each tail
+        is corrected for its 0.2 V drain against its diode's Vgs, and M8 for
+        its Vsd against the diode-connected M7.
+        """
+        k = scale[corner] if scale else 1.0
+        i5 = k * I_REF * self.m5.w_um / self.nb1.w_um
+        i9 = k * I_REF * self.m9.w_um / self.nb2.w_um
         i8 = self.m8.w_um / self.m7.w_um * i9 / 4
+        if lib is None:
+            return {"i5": i5, "i9": i9, "i8": i8}
+        vdd = lib.vdd(corner)
+        i5 *= mirror_gain(lib, corner, self.nb1, k * I_REF, V_TAIL)
+        i9 *= mirror_gain(lib, corner, self.nb2, k * I_REF, V_TAIL)
+        vsg7 = lib.table("pmos", corner).at_density(self.m7.l_um, i9 / 4 * 1e6 / self.m7.w_um)["vgs"]
+        i8 = self.m8.w_um / self.m7.w_um * i9 / 4 * mirror_gain(
+            lib, corner, self.m7, i9 / 4, vdd / 2, vds_ref=vsg7)
         return {"i5": i5, "i9": i9, "i8": i8}
 
     def snapped(self):
@@ -200,9 +229,8 @@ class CornerModel:
 
 def corner_model(lib, sizes, corner, scale, cap_corner=None):
     cap_corner = cap_corner or corner
-    k = scale[corner]
-    typ = sizes.currents()
-    i5, i9, i8 = (k * typ[n] for n in ("i5", "i9", "i8"))
+    currents = sizes.currents(lib, corner, scale)
+    i5, i9, i8 = (currents[n] for n in ("i5", "i9", "i8"))
     vdd = lib.vdd(corner)
 
     # quiescent node levels set the drain voltages
@@ -286,7 +314,7 @@ def figures(lib, sizes, scale):
         f0, pm = a.loop_crossing()
         fig[c] = {
             "gain_db": 20 * math.log10(a.dc_gain()),
-            "gbw": a.gm1 / (2 * math.pi * a.cm1),
+            "gbw": a.unity_gain_frequency(),
             "loop_f0": f0,
             "pm": pm,
             "slew": sr,
@@ -369,18 +397,24 @@ def build_sizes(lib, choice, amp, scale):
     um = 1e6
     m5 = Device("nmos", L_TAIL, i5 * um / d_tail)
     m9 = Device("nmos", L_TAIL, i9 * um / d_tail)
-    m7 = Device("pmos", choice.l8, i9 / 4 * um / d8)
+    m8 = Device("pmos", choice.l8, i8 * um / d8)
     m3 = Device("pmos", choice.l3, i1 * um / d3)
     m10 = Device("nmos", choice.l10, i8 * um / d10)
+
+    # diodes sized so that the design corner gets exactly the target currents
+    nb1 = Device("nmos", L_TAIL, m5.w_um * I_REF / i5)
+    nb2 = Device("nmos", L_TAIL, m9.w_um * I_REF / i9)
+    nb1.w_um *= mirror_gain(lib, DESIGN_CORNER, nb1, k * I_REF, V_TAIL)
+    nb2.w_um *= mirror_gain(lib, DESIGN_CORNER, nb2, k * I_REF, V_TAIL)
+    m7 = Device("pmos", choice.l8, i9 / 4 * um / d8)
+    vsg7 = hot_p.at_density(choice.l8, k * d8)["vgs"]
+    m7.w_um *= mirror_gain(lib, DESIGN_CORNER, m7, k * i9 / 4, lib.vdd(DESIGN_CORNER) / 2,
+                           vds_ref=vsg7)
     return Sizes(
         m1=Device("nmos", choice.l1, i1 * um / d1, vsb=0.2),
         m3=m3, m5=m5,
         m6=Device("nmos", choice.l1, i6 * um / d1, vsb=0.2),
-        m7=m7,
-        m8=Device("pmos", choice.l8, i8 * um / d8),
-        m9=m9, m10=m10,
-        nb1=Device("nmos", L_TAIL, m5.w_um * I_REF / i5),
-        nb2=Device("nmos", L_TAIL, m9.w_um * I_REF / i9),
+        m7=m7, m8=m8, m9=m9, m10=m10, nb1=nb1, nb2=nb2,
         pcm=Device("pmos", choice.l3, m3.w_um * I_REF / i1),
         ncm=Device("nmos", choice.l10, m10.w_um * I_REF / i8),
         cm1_side=lib.cmim_side(amp.cm1, DESIGN_CORNER) * 1e6,
@@ -417,7 +451,7 @@ def design(lib, choice, scale, iterations=8):
         placed = nmc.place(choice.alpha, choice.zeta, choice.z1, choice.z2, choice.wn, amp, guess)
         sizes = build_sizes(lib, choice, placed, scale)
         cgd8 = operate(lib, sizes.m8, DESIGN_CORNER,
-                       scale[DESIGN_CORNER] * sizes.currents()["i8"]).cgd
+                       sizes.currents(lib, DESIGN_CORNER, scale)["i8"]).cgd
         cm2_mim = placed.cm2 - cgd8
         if cm2_mim <= 0:
             raise ArithmeticError("Cm2 is smaller than the gate-drain capacitance of M8")
@@ -438,10 +472,10 @@ def design(lib, choice, scale, iterations=8):
 # ------------------------------------------------------------------------------
 LENGTHS = (0.13, 0.2, 0.3, 0.5, 1.0, 2.0)
 
-#            alpha   zeta   |z2|   z1/|z2|  log10 wn  gmid1  gmid3  gmid8  gmid10  L1  L3  L8  L10
-BOUNDS = [(0.3, 4.0), (0.4, 0.95), (0.3, 6.0), (1.03, 5.0), (8.0, 9.6),
-          (5.0, 18.0), (3.0, 14.0), (4.0, 14.0), (3.0, 14.0),
-          (0, 5), (0, 5), (0, 5), (0, 5)]
+#          alpha        zeta         |z2|        z1/|z2|      log10 wn
+BOUNDS = [(0.3, 8.0), (0.4, 0.99), (0.3, 6.0), (1.03, 5.0), (8.0, 9.6),
+          (5.0, 24.0), (3.0, 16.0), (4.0, 22.0), (3.0, 22.0),     # tt gm/ID of M1, M3, M8, M10
+          (0, 5), (0, 5), (0, 5), (0, 5)]                         # length index of the same
 INTEGRAL = [False] * 9 + [True] * 4
 
 
@@ -451,6 +485,18 @@ def choice_of(x):
                   gmid1=x[5], gmid3=x[6], gmid8=x[7], gmid10=x[8],
                   l1=LENGTHS[int(round(x[9]))], l3=LENGTHS[int(round(x[10]))],
                   l8=LENGTHS[int(round(x[11]))], l10=LENGTHS[int(round(x[12]))])
+
+
+def vector_of(choice):
+    return np.array([choice.alpha, choice.zeta, -choice.z2, choice.z1 / -choice.z2,
+                     math.log10(choice.wn), choice.gmid1, choice.gmid3, choice.gmid8,
+                     choice.gmid10] + [LENGTHS.index(v) for v in
+                                       (choice.l1, choice.l3, choice.l8, choice.l10)],
+                    dtype=float)
+
+
+def misses(fig):
+    return [name for name, value in zip(CONSTRAINT_NAMES, violations(fig)) if value > 0]
 
 
 class Problem:
@@ -653,7 +699,7 @@ def main(argv=None):
     sizes = design(lib, choice, scale).snapped()
     fig = figures(lib, sizes, scale)
     report(fig, choice)
-    missed = [n for n, v in zip(CONSTRAINT_NAMES, violations(fig)) if v > 0]
+    missed = misses(fig)
     if missed:
         print("size_ota: the design misses " + ", ".join(missed), file=sys.stderr)
         return 1

@@ -11,13 +11,13 @@
 * ------------------------------------------------------------------------------
 * Positive side (inp sampled between bottom_p and xn)
 * ------------------------------------------------------------------------------
-xs1pn inp      ph1   bottom_p vss  sg13_lv_nmos w=28u l=0.3u  ng=4  $ S1, 128 ohm worst at tt with xs1pp, budget 150
-xs1pp inp      ph1b  bottom_p vdda sg13_lv_pmos w=48u l=0.15u ng=8  $ S1, carries the top of the range
+xs1pn inp      ph1   bottom_p vss  sg13_lv_nmos w=28u l=0.3u  ng=4  $ S1, 124 ohm worst at tt with xs1pp, budget 150
+xs1pp inp      ph1b  bottom_p vdda sg13_lv_pmos w=48u l=0.15u ng=8  $ S1, sized with xs1pn so the upper half also meets 150 ohm
 xcsp  xn       bottom_p cap_cmim w=25.765u l=25.765u               $ Cs, 1.00 pF at cap_typ, Metal5 plate on the switch side
-xs2pn xn       ph1e  vcmi     vss  sg13_lv_nmos w=4u  l=0.3u  ng=2  $ S2, helps the PMOS below vcmi
-xs2pp xn       ph1eb vcmi     vdda sg13_lv_pmos w=16u l=0.13u ng=4  $ S2, 310 to 500 ohm over vcmi at tt, small load on xn
-xs3pn bottom_p ph2   outp     vss  sg13_lv_nmos w=15u l=0.3u  ng=2  $ S3, 228 ohm worst at tt with xs3pp, budget 450
-xs3pp bottom_p ph2b  outp     vdda sg13_lv_pmos w=28u l=0.15u ng=4  $ S3, near 450 ohm at ss_hot for the noise budget
+xs2pn xn       ph1e  vcmi     vss  sg13_lv_nmos w=4u  l=0.3u  ng=2  $ S2, small, helps the PMOS at the low end of vcmi
+xs2pp xn       ph1eb vcmi     vdda sg13_lv_pmos w=16u l=0.13u ng=4  $ S2, 525 ohm worst over 0.65 to 0.8 V at tt, small load on xn
+xs3pn bottom_p ph2   outp     vss  sg13_lv_nmos w=15u l=0.3u  ng=2  $ S3, 219 ohm worst at tt with xs3pp, budget 450
+xs3pp bottom_p ph2b  outp     vdda sg13_lv_pmos w=28u l=0.15u ng=4  $ S3, wide enough for 408 ohm at ss_hot, inside the noise budget
 
 * ------------------------------------------------------------------------------
 * Negative side (inn sampled between bottom_n and xp)

@@ -112,7 +112,10 @@ def run_yosys(pdk_root, rtl):
                                 capture_output=True, text=True, env=env, cwd=work)
         if result.returncode != 0:
             raise BuildError("yosys failed:\n" + result.stdout[-3000:] + result.stderr[-3000:])
-        return json.loads(json_path.read_text())
+        try:
+            return json.loads(json_path.read_text())
+        except (OSError, ValueError) as error:
+            raise BuildError(f"no readable synthesis result: {error}") from error
 
 
 # ------------------------------------------------------------------------------
@@ -163,16 +166,23 @@ def instance_name(cell_name, cell, nets):
     return f"Xlogic_{first}"
 
 
-def build_netlist(data, kit_pins):
-    if TOP not in data.get("modules", {}):
-        raise BuildError(f"module {TOP} missing from the synthesis result")
-    module = data["modules"][TOP]
+def build_netlist(data, kit_pins, top=TOP, ports=PORTS):
+    try:
+        return write_netlist(data, kit_pins, top, ports)
+    except (AttributeError, IndexError, KeyError, TypeError, ValueError) as error:
+        raise BuildError(f"synthesis result is garbled ({type(error).__name__}: {error})") from error
+
+
+def write_netlist(data, kit_pins, top, ports):
+    if top not in data.get("modules", {}):
+        raise BuildError(f"module {top} missing from the synthesis result")
+    module = data["modules"][top]
 
     # Ports
     top_names = port_bit_names(module)
-    expected = set(PORTS) - set(SUPPLIES.values())
-    if set(top_names.values()) != expected:
-        raise BuildError(f"ports differ from the sh_ctrl interface: {sorted(set(top_names.values()) ^ expected)}")
+    expected = set(ports) - set(SUPPLIES.values())
+    if sorted(top_names.values()) != sorted(expected):
+        raise BuildError(f"ports differ from the {top} interface: {sorted(set(top_names.values()) ^ expected)}")
 
     # Net names, hidden nets numbered in order of appearance
     names = net_names(module)
@@ -244,9 +254,9 @@ def build_netlist(data, kit_pins):
     width = max(len(instance) for instance, _, _ in lines)
     body = [f"{instance:<{width}} {' '.join(terminals)} {kind}" for instance, terminals, kind in lines]
     return (HEADER + "\n"
-            + f".subckt {TOP} {' '.join(PORTS)}\n"
+            + f".subckt {top} {' '.join(ports)}\n"
             + "\n".join(body) + "\n"
-            + f".ends {TOP}\n")
+            + f".ends {top}\n")
 
 
 def cell_counts(netlist):

@@ -71,7 +71,8 @@ module sh_ctrl (
   sg13g2_lgcp_1        gate_ck1  (.GCLK(ck1_gated),   .CLK(ck1), .GATE(~tm_sync[0]));
   sg13g2_lgcp_1        gate_ck2  (.GCLK(ck2_gated),   .CLK(ck2), .GATE(~mode[0]));
 
-  // sd3 keeps S1 closing more than 0.2 ns after S2 at ff_cold; sd1 and sd2 do not
+  // sd3 is the shortest kit delay that opens S1 0.2 ns after S2 at ff_cold
+  // (0.25 ns there, where sd1 gives 0.10 ns and sd2 0.14 ns)
   sg13g2_dlygate4sd3_1 delay_ph1 (.X(ph1_delayed),    .A(ck1_gated));
 
   // S3 waits for the driven ph1 net itself, so S1 and S3 never conduct together
