@@ -4,7 +4,7 @@
 * Runs inside .control after 'run'. It reads the state 1 ns before the sixth hold
 * ends, then sets the DC holds so that the operating point lands on it. The off
 * switches' leakage moves the held nodes, so the hold levels are corrected from
-* the common-mode errors of two trial operating points. Levels pass between plots
+* the common-mode errors of four trial operating points. Levels pass between plots
 * as shell variables, because each analysis starts a new plot.
 meas tran xp_settled find v(xp_amp) at=598.5n
 meas tran xn_settled find v(xn_amp) at=598.5n
@@ -38,7 +38,7 @@ set hold2 = "$&hold2_level"
 * ------------------------------------------------------------------------------
 * Trial operating points
 * ------------------------------------------------------------------------------
-repeat 2
+repeat 4
   alter vholdp dc = $holdp
   alter vholdn dc = $holdn
   alter vhold1 dc = $hold1

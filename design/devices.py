@@ -9,6 +9,7 @@ import numpy as np
 
 TABLES = Path(__file__).resolve().parent / "tables"
 CORNER_NAMES = ("tt", "ss_hot", "ss_cold", "ff_cold")
+TABLE_CORNERS = CORNER_NAMES + ("ff_hot",)      # ff_hot only for the noise estimate
 COLUMNS = ("l_um", "vsb", "vgs", "id_w", "gm_id", "gds_id", "gds_id_lo", "gds_id_hi",
            "cgg_w", "cgd_w", "cdd_w", "vth", "vdsat", "gamma")
 VDS_SWEPT = (0.3, 0.45, 0.6)          # drain voltages of gds_id_lo, gds_id, gds_id_hi
@@ -173,7 +174,7 @@ def read_corners(path=TABLES / "corners.csv"):
         except ValueError:
             raise TableError(f"{path}:{number}: not a number in '{line}'")
         corners[fields[0]] = dict(zip(CORNER_COLUMNS, values))
-    missing = [c for c in CORNER_NAMES if c not in corners]
+    missing = [c for c in TABLE_CORNERS if c not in corners]
     if missing:
         raise TableError(f"{path}: no row for {', '.join(missing)}")
     return corners
@@ -186,7 +187,7 @@ class Library:
         folder = Path(folder)
         self.corners = read_corners(folder / "corners.csv")
         self.tables = {}
-        for corner in CORNER_NAMES:
+        for corner in TABLE_CORNERS:
             for kind in ("nmos", "pmos"):
                 self.tables[(kind, corner)] = Table(folder / f"{kind}_{corner}.csv")
 

@@ -52,6 +52,9 @@ C_SAMPLE      = 1e-12
 C_NEXT        = 1e-12
 C_CMFB2       = 0.15e-12      # output CMFB sensing caps, per side
 C_CMFB1       = 0.15e-12      # estimated stage-1 CMFB load, per side
+WIRE_C1       = 15e-15        # estimated wire loads of sh_ota, per side
+WIRE_C2       = 10e-15
+WIRE_OUT      = 20e-15
 I_REF         = 20e-6
 BIAS_MA_W     = 2.0           # um, constant-gm diode MA
 BIAS_MA_L     = 2.0
@@ -61,8 +64,8 @@ FINGER_MAX    = 1.5           # um
 GRID          = 0.005         # um
 
 DESIGN_CORNER = "ss_hot"
-NOISE_CORNER  = "ss_hot"      # 125 C devices
-NOISE_CAPS    = "ff_cold"     # the corner with bcs capacitors
+NOISE_CORNERS = ("ss_hot", "ff_hot")   # 125 C devices, each with bcs capacitors
+NOISE_CAPS    = "ff_hot"
 SEED          = 20240517
 
 CORNERS = devices.CORNER_NAMES
@@ -97,7 +100,7 @@ def bias_scale(lib):
     vgs_a, vgs_b0, body = delta_vgs("tt", I_REF)
     r_tt = (vgs_a - vgs_b0) / (I_REF * (1 + body))
     scale = {}
-    for corner in CORNERS:
+    for corner in devices.TABLE_CORNERS:
         resistance = r_tt * lib.rppd_factor(corner)
         densities = lib.table("nmos", corner).curve(BIAS_MA_L)["id_w"]
         low = densities[0] * 4.04 * BIAS_MA_W * 1e-6
@@ -253,9 +256,11 @@ def corner_model(lib, sizes, corner, scale, cap_corner=None):
     cm2 = lib.cmim(sizes.cm2_side * 1e-6, sizes.cm2_side * 1e-6, cap_corner)
 
     # node capacitances per side
-    c1 = C_CMFB1 * capf + (p["m6"].cgg - p["m6"].cgd) + p["m1"].cdd + p["m3"].cdd
-    c2 = (p["m8"].cgg - p["m8"].cgd) + 2 * p["m7"].cgg + p["m6"].cdd + 2 * p["m7"].cdd
-    cl = ((C_NEXT + C_CMFB2 + (1 - BETA) * C_SAMPLE) * capf
+    c1 = ((C_CMFB1 + WIRE_C1) * capf + (p["m6"].cgg - p["m6"].cgd)
+          + p["m1"].cdd + p["m3"].cdd)
+    c2 = (WIRE_C2 * capf + (p["m8"].cgg - p["m8"].cgd) + 2 * p["m7"].cgg
+          + p["m6"].cdd + 2 * p["m7"].cdd)
+    cl = ((C_NEXT + C_CMFB2 + (1 - BETA) * C_SAMPLE + WIRE_OUT) * capf
           + p["m8"].cdd - p["m8"].cgd + p["m10"].cdd)
 
     amp = nmc.Amplifier(
@@ -296,7 +301,8 @@ def headroom(lib, model, vdd):
 
 def figures(lib, sizes, scale):
     models = {c: corner_model(lib, sizes, c, scale) for c in CORNERS}
-    noise_model = corner_model(lib, sizes, NOISE_CORNER, scale, cap_corner=NOISE_CAPS)
+    noise_models = [corner_model(lib, sizes, c, scale, cap_corner=NOISE_CAPS)
+                    for c in NOISE_CORNERS]
     fig = {"models": models}
 
     typ = models["tt"].currents
@@ -326,10 +332,14 @@ def figures(lib, sizes, scale):
         fig[c]["headroom"], fig[c]["levels"] = headroom(lib, m, lib.vdd(c))
 
     fig["t_settle"] = T_EDGE + fig["ss_cold"]["t_slew"] + fig["ss_hot"]["t_lin"]
-    stages = [noise_model.amplifier.output_noise([psd if i == j else 0.0 for j in range(3)])
-              for i, psd in enumerate(noise_model.node_psd)]
-    fig["noise_stages"] = [math.sqrt(s) for s in stages]
-    fig["noise"] = math.sqrt(sum(stages))
+    fig["noise"] = 0.0
+    for model in noise_models:
+        stages = [model.amplifier.output_noise([psd if i == j else 0.0 for j in range(3)])
+                  for i, psd in enumerate(model.node_psd)]
+        if math.sqrt(sum(stages)) > fig["noise"]:
+            fig["noise"] = math.sqrt(sum(stages))
+            fig["noise_stages"] = [math.sqrt(s) for s in stages]
+            fig["noise_corner"] = model.corner
     return fig
 
 
@@ -443,7 +453,7 @@ def tail_density(lib, scale):
 def design(lib, choice, scale, iterations=8):
     """Place the chosen poles on the numeric model with its parasitics."""
     amp = nmc.Amplifier(gm1=1e-3, gm2=1e-3, gm3=1e-3, cm1=1e-12, cm2=1e-12,
-                        cl=(C_NEXT + C_CMFB2 + (1 - BETA) * C_SAMPLE)
+                        cl=(C_NEXT + C_CMFB2 + (1 - BETA) * C_SAMPLE + WIRE_OUT)
                         * lib.cap_factor(DESIGN_CORNER), beta=BETA)
     guess = None
     sizes = None
@@ -662,7 +672,7 @@ def report(fig, choice=None):
     print(f"power      {fig['power_tt'] * 1e3:.3f} mW at tt")
     print(f"settling   {fig['t_settle'] * 1e9:.2f} ns (1 + slew ss_cold + linear ss_hot), "
           f"drift {fig['drift'] * 1e3:.0f} mV")
-    print(f"noise      {fig['noise'] * 1e6:.1f} uV rms (stages "
+    print(f"noise      {fig['noise'] * 1e6:.1f} uV rms at {fig['noise_corner']}, bcs (stages "
           + " ".join(f"{v * 1e6:.1f}" for v in fig["noise_stages"]) + ")")
     print(f"Cin        {fig['cin'] * 1e15:.1f} fF")
     for c in CORNERS:

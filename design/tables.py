@@ -30,11 +30,14 @@ VSB = 0.2
 # Corners
 # ------------------------------------------------------------------------------
 #  name       mos     vdd   temp  res      cap
+# ff_hot is no signoff corner: the noise estimate runs at 125 C with every
+# corner's process, and ff with bcs capacitors is its worst case.
 CORNERS = (
     ("tt",      "tt", 1.20,   27, "typ", "typ"),
     ("ss_hot",  "ss", 1.08,  125, "wcs", "wcs"),
     ("ss_cold", "ss", 1.08,  -40, "wcs", "wcs"),
     ("ff_cold", "ff", 1.32,  -40, "bcs", "bcs"),
+    ("ff_hot",  "ff", 1.32,  125, "bcs", "bcs"),
 )
 
 QUANTITIES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "cdd", "cjd",

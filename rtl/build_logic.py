@@ -32,7 +32,7 @@ PORTS = ["vddd", "vss", "ck1", "ck2", "tm0", "tm1", "rst_n",
          "tmu", "tmub", "tmo", "tmob", "tmb", "tmbb"]
 SUPPLIES = {"VDD": "vddd", "VSS": "vss"}
 
-# Delay cells are kept out of abc, which would otherwise use them as buffers
+# abc must never pick a delay cell where a plain buffer or inverter will do
 DONT_USE = ["sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1"]
 
 HEADER = """\
@@ -93,7 +93,6 @@ def yosys_script(liberty, rtl, json_path):
         "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
         "opt_clean",
         "check -assert",
-        f"stat -liberty {liberty}",
         f"write_json {json_path}",
     ]) + "\n"
 
@@ -108,8 +107,11 @@ def run_yosys(pdk_root, rtl):
         script = Path(work) / "sh_ctrl.ys"
         script.write_text(yosys_script(pdk_root / LIBERTY, rtl, json_path))
         env = dict(os.environ, TMPDIR="/tmp")
-        result = subprocess.run(["yosys", "-q", "-l", str(Path(work) / "yosys.log"), "-s", str(script)],
-                                capture_output=True, text=True, env=env, cwd=work)
+        try:
+            result = subprocess.run(["yosys", "-q", "-s", str(script)],
+                                    capture_output=True, text=True, env=env, cwd=work)
+        except OSError as error:
+            raise BuildError(f"yosys did not start: {error}") from error
         if result.returncode != 0:
             raise BuildError("yosys failed:\n" + result.stdout[-3000:] + result.stderr[-3000:])
         try:

@@ -68,8 +68,8 @@ module sh_ctrl (
   wire ph1_delayed;
   wire ph2_early;
 
-  sg13g2_lgcp_1        gate_ck1  (.GCLK(ck1_gated),   .CLK(ck1), .GATE(~tm_sync[0]));
-  sg13g2_lgcp_1        gate_ck2  (.GCLK(ck2_gated),   .CLK(ck2), .GATE(~mode[0]));
+  sg13g2_lgcp_1        gate_ck1  (.GCLK(ck1_gated),   .CLK(ck1), .GATE(~tm_sync[0]));  // kit's one size, light load
+  sg13g2_lgcp_1        gate_ck2  (.GCLK(ck2_gated),   .CLK(ck2), .GATE(~mode[0]));     // kit's one size, light load
 
   // sd3 is the shortest kit delay that opens S1 0.2 ns after S2 at ff_cold
   // (0.25 ns there, where sd1 gives 0.10 ns and sd2 0.14 ns)
@@ -93,12 +93,12 @@ module sh_ctrl (
 
 endmodule
 
-// ==============================================================================
+// ------------------------------------------------------------------------------
 // Complementary driver for one transmission gate
-// ==============================================================================
+// ------------------------------------------------------------------------------
 
-// The complement has one more inversion than the true output. A 16x stage of
-// its own is driven by a fast inv_8 so that the extra stage costs little, and
+// The complement needs one more inversion than the true output. That inversion
+// is an inv_8 driving a single buf_16 input, so it adds only about 20 ps, and
 // both outputs leave through identical buf_16 cells.
 module sh_ctrl_drive (
     input  wire a,
@@ -110,7 +110,7 @@ module sh_ctrl_drive (
   wire a_inverted;
 
   sg13g2_buf_4  split    (.X(a_buffered), .A(a));           // keeps the 16x inputs off weak sources
-  sg13g2_buf_16 true_out (.X(y),          .A(a_buffered));  // 0.3 pF within 0.18 ns at ss_cold
+  sg13g2_buf_16 true_out (.X(y),          .A(a_buffered));  // 0.3 pF in under 0.2 ns at ss corners
   sg13g2_inv_8  invert   (.Y(a_inverted), .A(a_buffered));  // fanout about 1.5, skew under 25 ps
   sg13g2_buf_16 comp_out (.X(yb),         .A(a_inverted));  // matches true_out edge for edge
 
