@@ -1,0 +1,47 @@
+# ==============================================================================
+# Makefile            Sutor build, checks and sign-off
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables sizes logic hold test pytest signoff clean
+
+all: logic sizes
+
+# ------------------------------------------------------------------------------
+# Generated sources
+# ------------------------------------------------------------------------------
+tables:
+	$(PYTHON) design/tables.py
+
+sizes:
+	$(PYTHON) design/size_ota.py
+
+logic:
+	$(PYTHON) rtl/build_logic.py
+
+# ------------------------------------------------------------------------------
+# Main job: eight levels sampled and held at the typical corner
+# ------------------------------------------------------------------------------
+hold:
+	$(SIGNOFF) sim signoff/sutor.toml function --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	  echo "== open items"; cat signoff/pending; \
+	done
+
+clean:
+	rm -rf build
