@@ -104,3 +104,10 @@ rbeside1p o1p ctl1_amp 1e9 noisy=0
 rbeside1n o1n ctl1_amp 1e9 noisy=0
 rbeside2p outp ctl2_amp 1e9 noisy=0
 rbeside2n outn ctl2_amp 1e9 noisy=0
+
+* ------------------------------------------------------------------------------
+* Start state
+* ------------------------------------------------------------------------------
+* The loop nodes start near their settled levels, as in the whole-circuit benches.
+* Without this the first operating point does not converge at ss_cold.
+.ic v(ctl1)=0.57 v(ctl2)=0.53 v(xp)=0.65 v(xn)=0.65

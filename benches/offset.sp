@@ -72,17 +72,17 @@ xmux  outp outn xp xn atp atn ibt atb vcm vcmi cmref tmu tmub tmo tmob tmb tmbb 
 +     sh_testmux
 
 * ------------------------------------------------------------------------------
-* Nulling servo and holds for the internal offset
+* Applied input and holds for the internal offset
 * ------------------------------------------------------------------------------
-* Disconnected (1e15 ohm) during the read. For the operating point the servo
-* drives xp - xn until the outputs are equal, and the control gates are held,
-* with 1 Gohm beside their sensing capacitors, at the levels that the loops
-* settled to.
-bservo servo 0 v = -100 * (v(outp) - v(outn))
-bservop servop 0 v = v(vcmi) + v(servo) / 2
-bservon servon 0 v = v(vcmi) - v(servo) / 2
-rservop servop xp 1e15
-rservon servon xn 1e15
+* Disconnected (1e15 ohm) during the read. For the operating points a
+* differential input vdiff is applied around vcmi through 1 kohm, and the control
+* gates are held, with 1 Gohm beside their sensing capacitors, at the levels that
+* the loops settled to.
+vdiff diff 0 0
+bapplyp applyp 0 v = v(vcmi) + v(diff) / 2
+bapplyn applyn 0 v = v(vcmi) - v(diff) / 2
+rapplyp applyp xp 1e15
+rapplyn applyn xn 1e15
 vhold1 hold1 0 0.57
 vhold2 hold2 0 0.53
 rhold1 hold1 ctl1 1e15 noisy=0
@@ -125,6 +125,9 @@ set read_level = "$&read_mv"
 * ------------------------------------------------------------------------------
 * Internal offset, outputs nulled
 * ------------------------------------------------------------------------------
+* A servo of high gain in one operating point can land on a railed solution, so
+* the null is found by Newton steps on the applied input instead. The read lies
+* within microvolts of the null, so the first step starts in the linear range.
 alter vtmu dc = 0
 alter vph2 dc = $&vddd_level
 alter vph2b dc = 0
@@ -133,18 +136,48 @@ alter vtmo dc = 0
 alter vtmob dc = $&vddd_level
 alter vhold1 dc = $&hold1_level
 alter vhold2 dc = $&hold2_level
-alter rservop = 1k
-alter rservon = 1k
+alter rapplyp = 1k
+alter rapplyn = 1k
 alter rhold1 = 1e9
 alter rhold2 = 1e9
 alter rbeside1p = 1e9
 alter rbeside1n = 1e9
 alter rbeside2p = 1e9
 alter rbeside2n = 1e9
+
+* Values pass between the plots of the operating points as shell variables.
+set applied = $read_level
+repeat 4
+  let first_volts = ($applied) / 1000
+  set first = "$&first_volts"
+  alter vdiff dc = $first
+  op
+  let out_volts = v(outp) - v(outn)
+  set out_first = "$&out_volts"
+  let second_volts = ($first) + 5e-6
+  set second = "$&second_volts"
+  alter vdiff dc = $second
+  op
+  let slope_volts = (v(outp) - v(outn) - ($out_first)) / 5e-6
+  let next_mv = 1000 * (($first) - ($out_first) / slope_volts)
+  set applied = "$&next_mv"
+  set slope = "$&slope_volts"
+end
+let final_volts = ($applied) / 1000
+set final = "$&final_volts"
+alter vdiff dc = $final
 op
 let vos_mv = 1000 * (v(xp) - v(xn))
 let residue_mv = 1000 * (v(outp) - v(outn))
-let read_error_mv = abs($read_level - vos_mv)
-print vos_mv residue_mv read_error_mv
+let gain_at_null = $slope
+print vos_mv residue_mv gain_at_null
+
+* A null that the steps did not reach leaves no figure.
+if abs(residue_mv) < 1
+  let read_error_mv = abs($read_level - vos_mv)
+  print read_error_mv
+else
+  echo "offset: no null found, residue $&residue_mv mV"
+end
 .endc
 .end

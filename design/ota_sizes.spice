@@ -1,15 +1,15 @@
 * first-cut sizes by hand; replaced by the output of `make sizes`
 .param ota_w1=4u    ota_l1=0.5u ota_ng1=4
 .param ota_w3=12u   ota_l3=0.5u ota_ng3=4
-.param ota_w5=16u   ota_l5=1u   ota_ng5=4
+.param ota_w5=48u   ota_l5=1u   ota_ng5=8
 .param ota_w6=6u    ota_l6=0.5u ota_ng6=2
 .param ota_w7=4u    ota_l7=0.3u ota_ng7=2
-.param ota_w9=12u   ota_l9=1u   ota_ng9=2
+.param ota_w9=36u   ota_l9=1u   ota_ng9=6
 .param ota_w8=80u   ota_l8=0.3u ota_ng8=20
 .param ota_w10=30u  ota_l10=0.5u ota_ng10=10
 .param ota_cm1_w=28u ota_cm1_l=28u
 .param ota_cm2_w=15u ota_cm2_l=15u
-.param bias_nb1_w=2u bias_nb1_l=1u   bias_nb1_ng=1
-.param bias_nb2_w=2u bias_nb2_l=1u   bias_nb2_ng=1
-.param bias_pcm_w=3u bias_pcm_l=0.5u bias_pcm_ng=1
+.param bias_nb1_w=6u bias_nb1_l=1u   bias_nb1_ng=2
+.param bias_nb2_w=6u bias_nb2_l=1u   bias_nb2_ng=2
+.param bias_pcm_w=8u bias_pcm_l=0.5u bias_pcm_ng=2
 .param bias_ncm_w=1u bias_ncm_l=0.5u bias_ncm_ng=1
