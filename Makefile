@@ -4,6 +4,7 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables sizes logic hold test pytest signoff clean
@@ -39,7 +40,7 @@ pytest:
 signoff:
 	@for config in $(CONFIGS); do \
 	  echo "== $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
 	  echo "== open items"; cat signoff/pending; \
 	done
 

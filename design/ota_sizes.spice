@@ -1,4 +1,10 @@
-* first-cut sizes by hand; replaced by the output of `make sizes`
+* ==============================================================================
+* ota_sizes.spice      Sizes of the three-stage NMC OTA
+* ==============================================================================
+* Hand-written first cut, tuned in simulation. `make sizes` replaces this file
+* with the design script's output once its search lands a design that meets
+* every limit of its model.
+
 .param ota_w1=4u    ota_l1=0.5u ota_ng1=4
 .param ota_w3=12u   ota_l3=0.5u ota_ng3=4
 .param ota_w5=48u   ota_l5=1u   ota_ng5=8

@@ -412,14 +412,17 @@ def build_sizes(lib, choice, amp, scale):
     m10 = Device("nmos", choice.l10, i8 * um / d10)
 
     # diodes sized so that the design corner gets exactly the target currents
+    # (the gain depends on the corrected width through the diode's density,
+    # so the correction is repeated until it settles)
     nb1 = Device("nmos", L_TAIL, m5.w_um * I_REF / i5)
     nb2 = Device("nmos", L_TAIL, m9.w_um * I_REF / i9)
-    nb1.w_um *= mirror_gain(lib, DESIGN_CORNER, nb1, k * I_REF, V_TAIL)
-    nb2.w_um *= mirror_gain(lib, DESIGN_CORNER, nb2, k * I_REF, V_TAIL)
     m7 = Device("pmos", choice.l8, i9 / 4 * um / d8)
-    vsg7 = hot_p.at_density(choice.l8, k * d8)["vgs"]
-    m7.w_um *= mirror_gain(lib, DESIGN_CORNER, m7, k * i9 / 4, lib.vdd(DESIGN_CORNER) / 2,
-                           vds_ref=vsg7)
+    for _ in range(6):
+        nb1.w_um = m5.w_um * I_REF / i5 * mirror_gain(lib, DESIGN_CORNER, nb1, k * I_REF, V_TAIL)
+        nb2.w_um = m9.w_um * I_REF / i9 * mirror_gain(lib, DESIGN_CORNER, nb2, k * I_REF, V_TAIL)
+        vsg7 = hot_p.at_density(choice.l8, k * i9 / 4 * um / m7.w_um)["vgs"]
+        m7.w_um = i9 / 4 * um / d8 * mirror_gain(lib, DESIGN_CORNER, m7, k * i9 / 4,
+                                                 lib.vdd(DESIGN_CORNER) / 2, vds_ref=vsg7)
     return Sizes(
         m1=Device("nmos", choice.l1, i1 * um / d1, vsb=0.2),
         m3=m3, m5=m5,
@@ -460,8 +463,10 @@ def design(lib, choice, scale, iterations=8):
     for _ in range(iterations):
         placed = nmc.place(choice.alpha, choice.zeta, choice.z1, choice.z2, choice.wn, amp, guess)
         sizes = build_sizes(lib, choice, placed, scale)
+        # at the Vds that corner_model gives M8, so that Cm2 + Cgd8 is the placed Cm2
         cgd8 = operate(lib, sizes.m8, DESIGN_CORNER,
-                       sizes.currents(lib, DESIGN_CORNER, scale)["i8"]).cgd
+                       sizes.currents(lib, DESIGN_CORNER, scale)["i8"],
+                       vds=lib.vdd(DESIGN_CORNER) / 2).cgd
         cm2_mim = placed.cm2 - cgd8
         if cm2_mim <= 0:
             raise ArithmeticError("Cm2 is smaller than the gate-drain capacitance of M8")

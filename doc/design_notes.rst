@@ -7,7 +7,8 @@ Sutor sample-and-hold design notes
 
 These notes keep each design failure met while the first cut was built, with its cause and its
 fix, and the attempts made on rows that are still unmet. Figures name the run that gave them. A run
-named "sim" is ``signoff sim signoff/sutor.toml BENCH --corner CORNER`` on the schematic.
+named "sim" is ``signoff sim signoff/sutor.toml BENCH --corner CORNER`` on the schematic. Run A
+is the sign-off run ``signoff run signoff/sutor.toml -j 6`` on the schematic at commit 28d2187.
 
 2 Bias block
 ============
@@ -57,8 +58,23 @@ Cm2 large. The input pair was set to 4 um, the stage-3 device widened to 80 um a
 -------------------
 
 The stage-1 tail (node t1) sits at about 0.12 V at tt, below the 0.2 V that the vcmi replica
-intends, because the replica diode xd5 runs at a lower density than the input pair. The replica
-width is to follow the pair's density through the generated sizes.
+intends, because the replica diode xd5 runs at a lower density than the input pair. At ss_cold the
+tail node falls to 0.042 V and the tail carries 63 uA instead of its mirrored value (sim, openloop
+deck). Settling at ss_cold still meets its row (34.4 ns in run A). A longer replica resistor (xrv
+50 um instead of 34 um) raised the cold tail to 0.07 V and the cold gain to 75.0 dB, but lowered
+the gain at ss_hot to 63.6 dB, so it was not kept. The replica width is to follow the pair's
+density through the generated sizes.
+
+3.3 Stage-2 pair out of saturation at ss_hot
+--------------------------------------------
+
+On the first cut the stage-2 pair (M6) went into triode at ss_hot. The stage-1 common mode o1 sits
+at vcmi less the difference of the load's Vsg and the Vsg of its bias diode (xd4), and at 125 C and
+1.08 V it left M6 too little Vds. The gain fell to 51.7 dB and the held error to 1.5 mV at ss_hot.
+The bias diode xd4 now runs at a lower density (8 um wide instead of 3 um), which lowers o1. The
+tails M5 and M9 and their bias diodes are three times as wide at the same currents (48 um and
+36 um), so the tails need less Vds. Run A gives a held error of 0.354 mV and a gain of 66.3 dB at ss_hot, so the gain
+row is still missed there (section 8.2).
 
 4 Common-mode feedback
 ======================
@@ -167,6 +183,30 @@ In mode 01 the bottom plates of the sampling capacitors float, and the operating
 internal offset did not converge. For that operating point S3 and the refresh switches are closed,
 so no plate floats.
 
+7.6 Offset null on a railed solution
+-----------------------------------
+
+The first offset bench found the internal offset by a high-gain servo in the operating point. In
+22 of 80 samples it converged on a railed solution with the inputs at 3 to 3.7 V. The bench now
+applies a differential source between the OTA inputs and takes four Newton steps on the output
+(each from two operating points 5 uV apart), then checks the residue. The read error is printed
+only if the residue is under 1 mV. Run A gives all 80 samples, worst read error 0.262 mV.
+
+7.7 Loop operating point at ss_cold
+-----------------------------------
+
+The loop and open-loop decks did not find an operating point at ss_cold with the new sizes. An
+``.ic`` on ctl1, ctl2, xp and xn near their settled values, in the shared hold include, lets
+every corner converge (loop bench at ss_cold: 71.4 deg, sim; 67.7 deg in run A).
+
+7.8 Operating points by transient fallback
+------------------------------------------
+
+In run A the offset and test-mode benches reached some of their operating points only by
+ngspice's transient fallback, which signoff reports as a note. The offset read comes from a
+1 us transient in mode 01 and the bias read from a 1 us transient in mode 11, each averaged over
+the last 100 ns. The cause of the fallback has not been traced yet.
+
 8 Unmet rows
 ============
 
@@ -186,4 +226,59 @@ Attempt 2, Cm1 doubled (40 um square) with the input pair, the stage-1 loads and
 as wide: the in-band density fell from 18 to 13 nV/sqrt(Hz), but the peak near 160 MHz stayed, and
 the total rose to 489 uVrms (phase margin 67.5 deg).
 
-The noise row stays on the pending list with its figure.
+Attempt 3, longer switch devices to cut their leakage noise (S2 PMOS 0.13 to 0.2 um, tmu PMOS
+0.13 to 0.25 um): 480.89 uVrms both times (sim). The part below 1 MHz is about 154 uV and the part
+above 1 MHz 441 uV, so the switches' leakage was not the main term.
+
+With the sizes of run A (wider tails, section 3.3) the noise rose to 503 uV at tt and 543 uV at
+ff_cold (125 C). Three attempts leave the peak of the non-dominant pole pair in place, so the
+noise row stays on the pending list with its figure, until the design script's pole placement can
+be applied to the circuit (section 9).
+
+8.2 DC gain at ss_hot
+---------------------
+
+Attempt 1, the first cut: 51.7 dB at ss_hot with the stage-2 pair in triode.
+
+Attempt 2, lower density of the load bias diode and wider tails (section 3.3): 65.7 dB (sim),
+66.3 dB in run A.
+
+Attempt 3, the same with the vcmi replica resistor at 50 um: 63.6 dB at ss_hot (sim), so it was
+not kept.
+
+The row stays on the pending list with 66.3 dB at ss_hot.
+
+8.3 Switches at ss_cold
+-----------------------
+
+S1 and S3 miss their budgets at ss_cold (554 and 968 ohm in run A) and S1 also at ss_hot
+(228 ohm). The held error, SFDR, phase margin and settling still meet their rows at ss_cold,
+because the hold loop and the input source tolerate the higher Ron at 10 MS/s. The bootstrapped
+S1 and S3 are on the pending list.
+
+9 Design script
+===============
+
+9.1 Mirror widths off their fixed point
+---------------------------------------
+
+The sized design put its poles 0.2 % off the chosen ones. The mirror diodes' widths were corrected
+for the output's Vds with a gain taken at the uncorrected width, whose density differs. The
+correction is now repeated until it settles, and the poles come back within 1e-7.
+
+9.2 No feasible design
+----------------------
+
+The search with differential evolution lands no design that meets every limit of the script's
+model. Its best points settle in about 55 ns with about 315 uV of noise in the model. Three
+errors of the model were found against simulation:
+
+- The constant-gm model gives the reference current +41 % at ss_hot and -16 % at ff_cold, where
+  the bias block gives +20 % and -8 % (testmode bench, run A).
+- The model puts the tails at exactly 0.2 V, while the circuit's tail sits at 0.04 to 0.12 V
+  (section 3.2).
+- The settling estimate adds the cold corner's slewing to the hot corner's linear settling, which
+  is pessimistic against the settle bench.
+
+Until these are corrected, ``design/ota_sizes.spice`` holds the hand-tuned sizes, and the test that
+the searched design meets its noise limit is an expected failure.
