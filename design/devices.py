@@ -16,6 +16,7 @@ VDS_SWEPT = (0.3, 0.45, 0.6)          # drain voltages of gds_id_lo, gds_id, gds
 CORNER_COLUMNS = ("corner", "process", "vdd", "temp", "rsh_rppd", "rppd_tc1",
                   "rppd_tc2", "cmim_area", "cmim_perimeter", "cmim_tc1",
                   "cmim_tc2", "cpara")
+BIAS_COLUMNS = ("corner", "iref", "vcmi", "v_sv", "cmi_w", "cmi_l")
 MIN_POINTS = 8
 
 
@@ -88,6 +89,12 @@ class Table:
             self.curves[key]["log_id_w"] = np.log(data[:, 3])
             self.curves[key]["rows"] = data
 
+        self.source_biases = {}
+        for length, vsb in self.curves:
+            self.source_biases.setdefault(length, []).append(vsb)
+        for values in self.source_biases.values():
+            values.sort()
+
     def lengths(self):
         return sorted({key[0] for key in self.curves})
 
@@ -98,7 +105,21 @@ class Table:
         return self.curves[key]
 
     def at_density(self, l_um, id_w, vsb=0.0):
-        """Every column at a current density id_w (uA/um)."""
+        """Every column at a current density id_w (uA/um).
+
+        A source bias between the swept ones is interpolated linearly, and
+        carried on for at most 0.1 V beyond them.
+        """
+        swept = self.source_biases.get(round(l_um, 4), ())
+        if len(swept) > 1 and round(vsb, 4) not in swept:
+            if not swept[0] <= vsb <= swept[-1] + 0.1:
+                raise TableError(f"{self.path}: vsb {vsb:.3g} V is outside the sweep")
+            upper = next((v for v in swept[1:] if v >= vsb), swept[-1])
+            lower = swept[swept.index(upper) - 1]
+            low = self.at_density(l_um, id_w, lower)
+            high = self.at_density(l_um, id_w, upper)
+            share = (vsb - lower) / (upper - lower)
+            return {name: low[name] + (high[name] - low[name]) * share for name in COLUMNS}
         c = self.curve(l_um, vsb)
         x = math.log(id_w)
         if not c["log_id_w"][0] <= x <= c["log_id_w"][-1]:
@@ -143,6 +164,13 @@ class Table:
                              f"{gm_id_falling[0]:.3g} to {gm_id_falling[-1]:.3g} at L {l_um} um")
         return math.exp(float(np.interp(gm_id, gm_id_falling, log_id)))
 
+    def density_for_vgs(self, l_um, vgs, vsb=0.0):
+        """Current density (uA/um) at which |Vgs| takes the given value."""
+        c = self.curve(l_um, vsb)
+        if not c["vgs"][0] <= vgs <= c["vgs"][-1]:
+            raise TableError(f"{self.path}: Vgs {vgs:.3g} V is outside the sweep at L {l_um} um")
+        return math.exp(float(np.interp(vgs, c["vgs"], c["log_id_w"])))
+
     def gmid_range(self, l_um, vsb=0.0):
         c = self.curve(l_um, vsb)
         return float(c["gm_id"][-1]), float(np.max(c["gm_id"]))
@@ -180,12 +208,46 @@ def read_corners(path=TABLES / "corners.csv"):
     return corners
 
 
+def read_bias(path=TABLES / "bias.csv"):
+    """Reference current (A) and vcmi (V) of the bias block at each corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such table")
+    lines = path.read_text().splitlines()
+    _check_generated(path, lines)
+    header_at = next((i for i, l in enumerate(lines) if not l.startswith("#")), None)
+    if header_at is None or _strip_units(lines[header_at]) != BIAS_COLUMNS:
+        raise TableError(f"{path}:{(header_at or 0) + 1}: header is not "
+                         f"{','.join(BIAS_COLUMNS)}")
+    bias = {}
+    for number, line in enumerate(lines[header_at + 1:], start=header_at + 2):
+        if not line.strip():
+            continue
+        fields = line.split(",")
+        try:
+            if len(fields) != len(BIAS_COLUMNS):
+                raise ValueError
+            values = [float(f) for f in fields[1:]]
+        except ValueError:
+            raise TableError(f"{path}:{number}: cannot read '{line}'")
+        if min(values) <= 0:
+            raise TableError(f"{path}:{number}: values must be positive")
+        iref, vcmi, v_sv, cmi_w, cmi_l = values
+        bias[fields[0]] = {"iref": iref * 1e-6, "vcmi": vcmi, "v_sv": v_sv,
+                           "cmi_w": cmi_w, "cmi_l": cmi_l}
+    missing = [c for c in TABLE_CORNERS if c not in bias]
+    if missing:
+        raise TableError(f"{path}: no row for {', '.join(missing)}")
+    return bias
+
+
 class Library:
-    """All tables of the design: nmos, nmos with body bias, pmos, passives."""
+    """All tables of the design: nmos, nmos with body bias, pmos, passives, bias."""
 
     def __init__(self, folder=TABLES):
         folder = Path(folder)
         self.corners = read_corners(folder / "corners.csv")
+        self.bias = read_bias(folder / "bias.csv")
         self.tables = {}
         for corner in TABLE_CORNERS:
             for kind in ("nmos", "pmos"):

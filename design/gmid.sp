@@ -123,7 +123,7 @@ end
 foreach dev xpl1 xpl2 xpl3 xpl4 xpl5 xpl6 xph1 xph2 xph3 xph4 xph5 xph6
   save @n.{$dev}.xm.nsg13_lv_pmos[ids] @n.{$dev}.xm.nsg13_lv_pmos[gds]
 end
-dc vgs 0.2 1.2 0.025
+dc vgs 0.1 1.2 0.025
 set filetype=ascii
 write gmid.raw
 quit

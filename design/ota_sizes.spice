@@ -19,3 +19,4 @@
 .param bias_nb2_w=6u bias_nb2_l=1u   bias_nb2_ng=2
 .param bias_pcm_w=8u bias_pcm_l=0.5u bias_pcm_ng=2
 .param bias_ncm_w=1u bias_ncm_l=0.5u bias_ncm_ng=1
+.param bias_cmi_w=2u bias_cmi_l=0.5u bias_cmi_ng=1

@@ -5,6 +5,7 @@
 
 import argparse
 import math
+import multiprocessing
 import os
 import re
 import sys
@@ -44,11 +45,11 @@ CIN_MAX       = 0.1e-12
 VDSAT3_MAX    = 0.20          # stage 3, both devices
 MARGIN        = 0.05          # Vds over Vdsat, signal devices
 MARGIN_TAIL   = 0.03          # tails sit at the bias block's 0.2 V
-V_TAIL        = 0.20          # IR drop that sets vcmi above Vgs1
 SWING_LOW     = 0.29
 SWING_HIGH    = 0.79          # at 1.08 V
 
 C_SAMPLE      = 1e-12
+HOLD_SHARE    = 0.93          # Cs over Cs and the OTA input's node capacitance
 C_NEXT        = 1e-12
 C_CMFB2       = 0.15e-12      # output CMFB sensing caps, per side
 C_CMFB1       = 0.15e-12      # estimated stage-1 CMFB load, per side
@@ -67,6 +68,7 @@ DESIGN_CORNER = "ss_hot"
 NOISE_CORNERS = ("ss_hot", "ff_hot")   # 125 C devices, each with bcs capacitors
 NOISE_CAPS    = "ff_hot"
 SEED          = 20240517
+OBJECTIVE     = "power"       # or "noise", with power as a constraint
 
 CORNERS = devices.CORNER_NAMES
 
@@ -75,39 +77,69 @@ CORNERS = devices.CORNER_NAMES
 # Constant-gm bias over corners
 # ------------------------------------------------------------------------------
 def bias_scale(lib):
-    """Reference current at each corner over its typical 20 uA.
+    """Reference current at each corner over the design's 20 uA.
 
-    The core forces Vgs(MA) - Vgs(MB) = I R, with MB four times MA and its
-    source (and so its body bias) at I R. To first order this is gm(MA) = 1/R,
-    but MA at L = 2 um leaves the square law, and at ss_hot its gm never
-    reaches the hot 1/R, so the loop equation itself is solved from the
-    tables. R follows the kit's rppd sheet resistance and temperature
-    coefficients.
+    The currents come from the bias block's own operating point (design/bias.sp
+    through make tables). A constant-gm loop solved from the gm/ID tables gave
+    +41 % at ss_hot, where the block gives +20 %, because the 2 um diodes sit
+    between weak and strong inversion and the mirror's Vds differs.
     """
-    def delta_vgs(corner, current):
-        table = lib.table("nmos", corner)
-        density = current * 1e6 / BIAS_MA_W
-        vgs_a = table.at_density(BIAS_MA_L, density)["vgs"]
-        vgs_b0 = table.at_density(BIAS_MA_L, density / 4)["vgs"]
-        vgs_b2 = table.at_density(BIAS_MA_L, density / 4, vsb=0.2)["vgs"]
-        return vgs_a, vgs_b0, (vgs_b2 - vgs_b0) / 0.2
+    return {corner: lib.bias[corner]["iref"] / I_REF for corner in devices.TABLE_CORNERS}
 
-    def loop(corner, current, resistance):
-        vgs_a, vgs_b0, body = delta_vgs(corner, current)
-        drop = current * resistance
-        return vgs_a - (vgs_b0 + body * drop) - drop
 
-    vgs_a, vgs_b0, body = delta_vgs("tt", I_REF)
-    r_tt = (vgs_a - vgs_b0) / (I_REF * (1 + body))
-    scale = {}
-    for corner in devices.TABLE_CORNERS:
-        resistance = r_tt * lib.rppd_factor(corner)
-        densities = lib.table("nmos", corner).curve(BIAS_MA_L)["id_w"]
-        low = densities[0] * 4.04 * BIAS_MA_W * 1e-6
-        high = densities[-1] * 0.99 * BIAS_MA_W * 1e-6
-        current = optimize.brentq(lambda i: loop(corner, i, resistance), low, high, xtol=1e-12)
-        scale[corner] = current / I_REF
-    return scale
+def tail_voltage(lib, corner, pair, current, gate):
+    """Source node of a pair whose gates sit at gate: gate less its Vgs.
+
+    The pair's source bias is the result, so the two are solved together.
+    """
+    table = lib.table(pair.kind, corner)
+    tail = 0.1
+    for _ in range(20):
+        vgs = table.at_density(pair.l_um, current * 1e6 / pair.w_um, min(max(tail, 0.0), 0.3))["vgs"]
+        tail, previous = gate - vgs, tail
+        if abs(tail - previous) < 1e-5:
+            break
+    return tail
+
+
+def vcmi_level(lib, corner, cmi):
+    """vcmi with the replica diode cmi, from the bias block's operating point.
+
+    The replica sits on the block's resistor node (v_sv), which its size does
+    not move, so only the difference of the two diodes' Vgs is taken from the
+    tables.
+    """
+    bias = lib.bias[corner]
+    table = lib.table("nmos", corner)
+    vsb = min(bias["v_sv"], 0.3)
+    density = bias["iref"] * 1e6
+
+    def vgs(l_um, w_um):
+        return table.at_density(l_um, density / w_um, vsb)["vgs"]
+    return bias["vcmi"] + vgs(cmi.l_um, cmi.w_um) - vgs(bias["cmi_l"], bias["cmi_w"])
+
+
+def common_modes(lib, sizes, corner, scale, i5, i8):
+    """Common-mode levels in hold (V).
+
+    Each switched-capacitor loop holds its control node at its bias diode's
+    voltage plus the sensed common mode less the reference, so a load that
+    runs at another density than its bias diode moves the sensed node: o1 sits
+    at vcmi less Vsg3 - Vsg(pcm), the outputs at vdd/2 plus Vgs10 - Vgs(ncm).
+    In hold the bottom plates move from the input's vdd/2 to the outputs'
+    level, and the OTA inputs follow by the capacitive share.
+    """
+    k = scale[corner]
+    vdd = lib.vdd(corner)
+    vcmi = vcmi_level(lib, corner, sizes.cmi)
+    pmos, nmos = lib.table("pmos", corner), lib.table("nmos", corner)
+    vsg3 = pmos.at_density(sizes.m3.l_um, i5 / 2 * 1e6 / sizes.m3.w_um)["vgs"]
+    vsg_pcm = pmos.at_density(sizes.pcm.l_um, k * I_REF * 1e6 / sizes.pcm.w_um)["vgs"]
+    vgs10 = nmos.at_density(sizes.m10.l_um, i8 * 1e6 / sizes.m10.w_um)["vgs"]
+    vgs_ncm = nmos.at_density(sizes.ncm.l_um, k * I_REF * 1e6 / sizes.ncm.w_um)["vgs"]
+    out = vdd / 2 + vgs10 - vgs_ncm
+    return {"vcmi": vcmi, "o1": vcmi - (vsg3 - vsg_pcm), "out": out,
+            "x": vcmi + (out - vdd / 2) * HOLD_SHARE}
 
 
 # ------------------------------------------------------------------------------
@@ -181,6 +213,7 @@ class Sizes:
     nb2: Device
     pcm: Device
     ncm: Device
+    cmi: Device
     cm1_side: float        # um, square cap_cmim
     cm2_side: float
 
@@ -198,8 +231,11 @@ class Sizes:
         if lib is None:
             return {"i5": i5, "i9": i9, "i8": i8}
         vdd = lib.vdd(corner)
-        i5 *= mirror_gain(lib, corner, self.nb1, k * I_REF, V_TAIL)
-        i9 *= mirror_gain(lib, corner, self.nb2, k * I_REF, V_TAIL)
+        level = common_modes(lib, self, corner, scale, i5, i8)
+        t1 = tail_voltage(lib, corner, self.m1, i5 / 2, level["x"])
+        t2 = tail_voltage(lib, corner, self.m6, i9 / 2, level["o1"])
+        i5 *= mirror_gain(lib, corner, self.nb1, k * I_REF, max(t1, 0.01))
+        i9 *= mirror_gain(lib, corner, self.nb2, k * I_REF, max(t2, 0.01))
         vsg7 = lib.table("pmos", corner).at_density(self.m7.l_um, i9 / 4 * 1e6 / self.m7.w_um)["vgs"]
         i8 = self.m8.w_um / self.m7.w_um * i9 / 4 * mirror_gain(
             lib, corner, self.m7, i9 / 4, vdd / 2, vds_ref=vsg7)
@@ -228,6 +264,7 @@ class CornerModel:
     cm1_mim: float
     cm2_mim: float
     node_psd: list = field(default_factory=list)
+    levels: dict = field(default_factory=dict)
 
 
 def corner_model(lib, sizes, corner, scale, cap_corner=None):
@@ -237,20 +274,25 @@ def corner_model(lib, sizes, corner, scale, cap_corner=None):
     vdd = lib.vdd(corner)
 
     # quiescent node levels set the drain voltages
-    p = {"m1": operate(lib, sizes.m1, corner, i5 / 2),
-         "m7": operate(lib, sizes.m7, corner, i9 / 4)}
-    vcmi = p["m1"].vgs + V_TAIL
+    level = common_modes(lib, sizes, corner, scale, i5, i8)
+    o1, out = level["o1"], level["out"]
+    t1 = tail_voltage(lib, corner, sizes.m1, i5 / 2, level["x"])
+    t2 = tail_voltage(lib, corner, sizes.m6, i9 / 2, o1)
+    m1 = replace(sizes.m1, vsb=min(max(t1, 0.0), 0.3))
+    m6 = replace(sizes.m6, vsb=min(max(t2, 0.0), 0.3))
+    p = {"m7": operate(lib, sizes.m7, corner, i9 / 4)}
     o2 = vdd - p["m7"].vgs
     p.update({
-        "m1": operate(lib, sizes.m1, corner, i5 / 2, vds=vcmi - V_TAIL),
-        "m3": operate(lib, sizes.m3, corner, i5 / 2, vds=vdd - vcmi),
-        "m5": operate(lib, sizes.m5, corner, i5, vds=V_TAIL),
-        "m6": operate(lib, sizes.m6, corner, i9 / 2, vds=o2 - V_TAIL),
+        "m1": operate(lib, m1, corner, i5 / 2, vds=o1 - t1),
+        "m3": operate(lib, sizes.m3, corner, i5 / 2, vds=vdd - o1),
+        "m5": operate(lib, sizes.m5, corner, i5, vds=max(t1, 0.01)),
+        "m6": operate(lib, m6, corner, i9 / 2, vds=o2 - t2),
         "m7": operate(lib, sizes.m7, corner, i9 / 4, vds=vdd - o2),
-        "m8": operate(lib, sizes.m8, corner, i8, vds=vdd / 2),
-        "m9": operate(lib, sizes.m9, corner, i9, vds=V_TAIL),
-        "m10": operate(lib, sizes.m10, corner, i8, vds=vdd / 2),
+        "m8": operate(lib, sizes.m8, corner, i8, vds=vdd - out),
+        "m9": operate(lib, sizes.m9, corner, i9, vds=max(t2, 0.01)),
+        "m10": operate(lib, sizes.m10, corner, i8, vds=out),
     })
+    level.update({"t1": t1, "t2": t2, "o2": o2})
     capf = lib.cap_factor(cap_corner)
     cm1 = lib.cmim(sizes.cm1_side * 1e-6, sizes.cm1_side * 1e-6, cap_corner)
     cm2 = lib.cmim(sizes.cm2_side * 1e-6, sizes.cm2_side * 1e-6, cap_corner)
@@ -274,7 +316,7 @@ def corner_model(lib, sizes, corner, scale, cap_corner=None):
     psd = [four_kt * (p["m1"].gamma * p["m1"].gm + p["m3"].gamma * p["m3"].gm),
            four_kt * (p["m6"].gamma * p["m6"].gm + 2 * p["m7"].gamma * p["m7"].gm),
            four_kt * (p["m8"].gamma * p["m8"].gm + p["m10"].gamma * p["m10"].gm)]
-    return CornerModel(corner, amp, p, {"i5": i5, "i9": i9, "i8": i8}, cm1, cm2, psd)
+    return CornerModel(corner, amp, p, {"i5": i5, "i9": i9, "i8": i8}, cm1, cm2, psd, level)
 
 
 # ------------------------------------------------------------------------------
@@ -283,20 +325,18 @@ def corner_model(lib, sizes, corner, scale, cap_corner=None):
 def headroom(lib, model, vdd):
     """Smallest Vds - Vdsat - margin over the devices (V); negative fails."""
     p = model.points
-    vcmi = p["m1"].vgs + V_TAIL
-    source6 = vcmi - p["m6"].vgs
-    o2 = vdd - p["m7"].vgs
+    o1, t1, t2, o2 = (model.levels[n] for n in ("o1", "t1", "t2", "o2"))
     top = SWING_HIGH * vdd / 1.08
     checks = {
-        "m1": p["m1"].vgs - p["m1"].vdsat - MARGIN,
-        "m3": vdd - vcmi - p["m3"].vdsat - MARGIN,
-        "m5": V_TAIL - p["m5"].vdsat - MARGIN_TAIL,
-        "m6": o2 - source6 - p["m6"].vdsat - MARGIN,
-        "m9": source6 - p["m9"].vdsat - MARGIN_TAIL,
+        "m1": o1 - t1 - p["m1"].vdsat - MARGIN,
+        "m3": vdd - o1 - p["m3"].vdsat - MARGIN,
+        "m5": t1 - p["m5"].vdsat - MARGIN_TAIL,
+        "m6": o2 - t2 - p["m6"].vdsat - MARGIN,
+        "m9": t2 - p["m9"].vdsat - MARGIN_TAIL,
         "m8": vdd - top - p["m8"].vdsat - MARGIN,
         "m10": SWING_LOW * vdd / 1.08 - p["m10"].vdsat - MARGIN,
     }
-    return checks, {"vcmi": vcmi, "o2": o2}
+    return checks, model.levels
 
 
 def figures(lib, sizes, scale):
@@ -331,7 +371,8 @@ def figures(lib, sizes, scale):
         fig[c]["t_settle"] = T_EDGE + fig[c]["t_slew"] + fig[c]["t_lin"]
         fig[c]["headroom"], fig[c]["levels"] = headroom(lib, m, lib.vdd(c))
 
-    fig["t_settle"] = T_EDGE + fig["ss_cold"]["t_slew"] + fig["ss_hot"]["t_lin"]
+    fig["t_settle"] = two_regime_settling(fig["ss_cold"]["slew"], step_side,
+                                          fig["ss_hot"]["loop_f0"], fig["ss_hot"]["t_lin"])
     fig["noise"] = 0.0
     for model in noise_models:
         stages = [model.amplifier.output_noise([psd if i == j else 0.0 for j in range(3)])
@@ -341,6 +382,20 @@ def figures(lib, sizes, scale):
             fig["noise_stages"] = [math.sqrt(s) for s in stages]
             fig["noise_corner"] = model.corner
     return fig
+
+
+def two_regime_settling(slew, step, loop_f0, t_lin):
+    """Settling time (s) with slewing from one corner and linear settling from another.
+
+    The output slews until its remaining error is slew x tau, from which the
+    loop settles linearly, so the linear time of the whole step is shortened
+    by tau ln(step / (slew tau)) and the slewing time by tau.
+    """
+    tau = 1 / (2 * math.pi * loop_f0)
+    if slew * tau >= step:
+        return T_EDGE + t_lin
+    return (T_EDGE + step / slew - tau
+            + max(t_lin - tau * math.log(step / (slew * tau)), 0.0))
 
 
 def violations(fig):
@@ -381,6 +436,8 @@ class Choice:
     l3: float
     l8: float
     l10: float
+    o1_drop: float = 0.0  # V, Vsg3 over the pcm diode's Vsg at tt: o1 below vcmi
+    cmi_ratio: float = 1.0  # vcmi replica's density over the input pair's at tt
 
 
 def build_sizes(lib, choice, amp, scale):
@@ -389,19 +446,31 @@ def build_sizes(lib, choice, amp, scale):
     tt_n, tt_p = lib.table("nmos", "tt"), lib.table("pmos", "tt")
     hot_n, hot_p = lib.table("nmos", DESIGN_CORNER), lib.table("pmos", DESIGN_CORNER)
 
-    def sized(kind, l_um, vsb, gmid, gm_target):
+    def sized(kind, l_um, vsb, gmid, gm_target, vsb_hot=None):
         tt, hot = (tt_n, hot_n) if kind == "nmos" else (tt_p, hot_p)
         density = tt.density_for_gmid(l_um, gmid, vsb)
-        gmid_hot = hot.at_density(l_um, k * density, vsb)["gm_id"]
+        gmid_hot = hot.at_density(l_um, k * density, vsb if vsb_hot is None else vsb_hot)["gm_id"]
         current = gm_target / (k * gmid_hot)
         return current, density
 
-    i1, d1 = sized("nmos", choice.l1, 0.2, choice.gmid1, amp.gm1)
+    # the pairs' gm/ID is chosen at 0.2 V source bias; the design corner's gm
+    # is taken at the tail voltage that the bias block's vcmi leaves
+    # (both pairs' gates are taken at vcmi and at vcmi less the o1 drop, which
+    # holds while the outputs sit near vdd/2; corner_model has the full levels)
+    d1 = tt_n.density_for_gmid(choice.l1, choice.gmid1, 0.2)
+    pair = Device("nmos", choice.l1, 1.0)
+    cmi = Device("nmos", choice.l1, I_REF * 1e6 / (choice.cmi_ratio * d1))
+    gates = {c: (vcmi_level(lib, c, cmi), vcmi_level(lib, c, cmi) - choice.o1_drop)
+             for c in CORNERS}
+    t_hot = tail_voltage(lib, DESIGN_CORNER, pair, k * d1 * 1e-6, gates[DESIGN_CORNER][0])
+    i1, d1 = sized("nmos", choice.l1, 0.2, choice.gmid1, amp.gm1,
+                   vsb_hot=min(max(t_hot, 0.0), 0.3))
     i6 = amp.gm2 / amp.gm1 * i1
     i8, d8 = sized("pmos", choice.l8, 0.0, choice.gmid8, amp.gm3)
     d3 = tt_p.density_for_gmid(choice.l3, choice.gmid3)
     d10 = tt_n.density_for_gmid(choice.l10, choice.gmid10)
-    d_tail = tail_density(lib, scale)
+    d_tail = tail_density(lib, scale, pair, d1, gates)
+    d_pcm = tt_p.density_for_vgs(choice.l3, tt_p.at_density(choice.l3, d3)["vgs"] - choice.o1_drop)
 
     i5, i9 = 2 * i1, 2 * i6
     um = 1e6
@@ -418,66 +487,88 @@ def build_sizes(lib, choice, amp, scale):
     nb2 = Device("nmos", L_TAIL, m9.w_um * I_REF / i9)
     m7 = Device("pmos", choice.l8, i9 / 4 * um / d8)
     for _ in range(6):
-        nb1.w_um = m5.w_um * I_REF / i5 * mirror_gain(lib, DESIGN_CORNER, nb1, k * I_REF, V_TAIL)
-        nb2.w_um = m9.w_um * I_REF / i9 * mirror_gain(lib, DESIGN_CORNER, nb2, k * I_REF, V_TAIL)
+        tail = max(t_hot, 0.01)
+        nb1.w_um = m5.w_um * I_REF / i5 * mirror_gain(lib, DESIGN_CORNER, nb1, k * I_REF, tail)
+        nb2.w_um = m9.w_um * I_REF / i9 * mirror_gain(lib, DESIGN_CORNER, nb2, k * I_REF, tail)
         vsg7 = hot_p.at_density(choice.l8, k * i9 / 4 * um / m7.w_um)["vgs"]
         m7.w_um = i9 / 4 * um / d8 * mirror_gain(lib, DESIGN_CORNER, m7, k * i9 / 4,
                                                  lib.vdd(DESIGN_CORNER) / 2, vds_ref=vsg7)
     return Sizes(
-        m1=Device("nmos", choice.l1, i1 * um / d1, vsb=0.2),
+        m1=Device("nmos", choice.l1, i1 * um / d1),
         m3=m3, m5=m5,
-        m6=Device("nmos", choice.l1, i6 * um / d1, vsb=0.2),
+        m6=Device("nmos", choice.l1, i6 * um / d1),
         m7=m7, m8=m8, m9=m9, m10=m10, nb1=nb1, nb2=nb2,
-        pcm=Device("pmos", choice.l3, m3.w_um * I_REF / i1),
+        pcm=Device("pmos", choice.l3, I_REF * um / d_pcm),
         ncm=Device("nmos", choice.l10, m10.w_um * I_REF / i8),
+        cmi=cmi,
         cm1_side=lib.cmim_side(amp.cm1, DESIGN_CORNER) * 1e6,
         cm2_side=0.0,
     )
 
 
-_TAIL = {}
+def tail_density(lib, scale, pair, density, gates):
+    """Highest tt density (uA/um) at which each tail keeps Vdsat, with margin,
+    under pairs at the given tt density whose gates sit at the given levels,
+    at every corner."""
+    limits = {c: min(tail_voltage(lib, c, pair, scale[c] * density * 1e-6 * pair.w_um, gate)
+                     for gate in gates[c]) - MARGIN_TAIL for c in CORNERS}
+    swept = devices.TABLE_CORNERS
+    lo = max(lib.table("nmos", c).curve(L_TAIL)["id_w"][0] / scale[c] for c in swept) * 1.5
+    hi = min(lib.table("nmos", c).curve(L_TAIL)["id_w"][-1] / scale[c] for c in swept) / 1.01
+
+    def worst(d):
+        return max(lib.table("nmos", c).at_density(L_TAIL, scale[c] * d)["vdsat"] - limits[c]
+                   for c in CORNERS)
+    # with no density that fits, the widest tails go on and the headroom
+    # check tells by how much they miss, so the search keeps a gradient
+    if worst(lo) > 0:
+        return lo
+    if worst(hi) <= 0:
+        return hi
+    return optimize.brentq(worst, lo, hi, xtol=1e-6)
 
 
-def tail_density(lib, scale):
-    """Highest tt density (uA/um) at which the tails keep Vdsat within the
-    0.2 V the bias block gives them, with margin, at every corner."""
-    if id(lib) not in _TAIL:
-        limit = V_TAIL - MARGIN_TAIL
-        lo = max(lib.table("nmos", c).curve(L_TAIL)["id_w"][0] / scale[c] for c in CORNERS) * 1.01
-        hi = min(lib.table("nmos", c).curve(L_TAIL)["id_w"][-1] / scale[c] for c in CORNERS) / 1.01
+def design(lib, choice, scale, iterations=12):
+    """Place the chosen poles on the numeric model with its parasitics.
 
-        def worst(density):
-            return max(lib.table("nmos", c).at_density(L_TAIL, scale[c] * density)["vdsat"]
-                       for c in CORNERS) - limit
-        _TAIL[id(lib)] = optimize.brentq(worst, lo, hi, xtol=1e-6)
-    return _TAIL[id(lib)]
-
-
-def design(lib, choice, scale, iterations=8):
-    """Place the chosen poles on the numeric model with its parasitics."""
+    build_sizes takes the pairs' levels from vcmi alone, so the gm it gives
+    at the design corner differ a little from the full model's; the targets
+    are corrected by those ratios, and Cm2 by the model's Cgd of M8, until
+    both settle.
+    """
     amp = nmc.Amplifier(gm1=1e-3, gm2=1e-3, gm3=1e-3, cm1=1e-12, cm2=1e-12,
                         cl=(C_NEXT + C_CMFB2 + (1 - BETA) * C_SAMPLE + WIRE_OUT)
                         * lib.cap_factor(DESIGN_CORNER), beta=BETA)
     guess = None
     sizes = None
+    factors = np.ones(3)
+    cgd8 = 0.0
     for _ in range(iterations):
         placed = nmc.place(choice.alpha, choice.zeta, choice.z1, choice.z2, choice.wn, amp, guess)
-        sizes = build_sizes(lib, choice, placed, scale)
-        # at the Vds that corner_model gives M8, so that Cm2 + Cgd8 is the placed Cm2
-        cgd8 = operate(lib, sizes.m8, DESIGN_CORNER,
-                       sizes.currents(lib, DESIGN_CORNER, scale)["i8"],
-                       vds=lib.vdd(DESIGN_CORNER) / 2).cgd
+        target = replace(placed, gm1=placed.gm1 * factors[0], gm2=placed.gm2 * factors[1],
+                         gm3=placed.gm3 * factors[2])
+        sizes = build_sizes(lib, choice, target, scale)
+        if not cgd8:
+            cgd8 = operate(lib, sizes.m8, DESIGN_CORNER,
+                           sizes.currents(lib, DESIGN_CORNER, scale)["i8"]).cgd
         cm2_mim = placed.cm2 - cgd8
         if cm2_mim <= 0:
             raise ArithmeticError("Cm2 is smaller than the gate-drain capacitance of M8")
         sizes.cm2_side = lib.cmim_side(cm2_mim, DESIGN_CORNER) * 1e6
-        model = corner_model(lib, sizes, DESIGN_CORNER, scale).amplifier
-        change = max(abs(getattr(model, n) / getattr(amp, n) - 1) if getattr(amp, n) else 1.0
-                     for n in ("c1", "c2", "cl", "g1", "g2", "g3", "c12"))
+        full = corner_model(lib, sizes, DESIGN_CORNER, scale)
+        model = full.amplifier
+        ratios = np.array([placed.gm1 / model.gm1, placed.gm2 / model.gm2,
+                           placed.gm3 / model.gm3])
+        factors *= ratios
+        change = max([abs(getattr(model, n) / getattr(amp, n) - 1) if getattr(amp, n) else 1.0
+                      for n in ("c1", "c2", "cl", "g1", "g2", "g3", "c12")]
+                     + list(np.abs(ratios - 1))
+                     + [abs(full.points["m8"].cgd / cgd8 - 1)])
+        cgd8 = full.points["m8"].cgd
         amp = replace(model, gm1=placed.gm1, gm2=placed.gm2, gm3=placed.gm3,
                       cm1=placed.cm1, cm2=placed.cm2)
         guess = placed
-        if change < 1e-6:
+        if change < 1e-7:
             break
     return sizes
 
@@ -490,8 +581,9 @@ LENGTHS = (0.13, 0.2, 0.3, 0.5, 1.0, 2.0)
 #          alpha        zeta         |z2|        z1/|z2|      log10 wn
 BOUNDS = [(0.3, 8.0), (0.4, 0.99), (0.3, 6.0), (1.03, 5.0), (8.0, 9.6),
           (5.0, 24.0), (3.0, 16.0), (4.0, 22.0), (3.0, 22.0),     # tt gm/ID of M1, M3, M8, M10
-          (0, 5), (0, 5), (0, 5), (0, 5)]                         # length index of the same
-INTEGRAL = [False] * 9 + [True] * 4
+          (0, 5), (0, 5), (0, 5), (0, 5),                         # length index of the same
+          (0.0, 0.25), (0.5, 6.0)]                                # o1 drop, vcmi replica density
+INTEGRAL = [False] * 9 + [True] * 4 + [False] * 2
 
 
 def choice_of(x):
@@ -499,15 +591,16 @@ def choice_of(x):
     return Choice(alpha=x[0], zeta=x[1], z1=x[2] * x[3], z2=z2, wn=10 ** x[4],
                   gmid1=x[5], gmid3=x[6], gmid8=x[7], gmid10=x[8],
                   l1=LENGTHS[int(round(x[9]))], l3=LENGTHS[int(round(x[10]))],
-                  l8=LENGTHS[int(round(x[11]))], l10=LENGTHS[int(round(x[12]))])
+                  l8=LENGTHS[int(round(x[11]))], l10=LENGTHS[int(round(x[12]))],
+                  o1_drop=x[13], cmi_ratio=x[14])
 
 
 def vector_of(choice):
     return np.array([choice.alpha, choice.zeta, -choice.z2, choice.z1 / -choice.z2,
                      math.log10(choice.wn), choice.gmid1, choice.gmid3, choice.gmid8,
                      choice.gmid10] + [LENGTHS.index(v) for v in
-                                       (choice.l1, choice.l3, choice.l8, choice.l10)],
-                    dtype=float)
+                                       (choice.l1, choice.l3, choice.l8, choice.l10)]
+                    + [choice.o1_drop, choice.cmi_ratio], dtype=float)
 
 
 def misses(fig):
@@ -515,42 +608,87 @@ def misses(fig):
 
 
 class Problem:
-    def __init__(self, lib):
+    def __init__(self, lib, workers=1):
         self.lib = lib
         self.scale = bias_scale(lib)
         self.cache = {}
         self.count = 0
+        self.pool = multiprocessing.Pool(workers, _start_worker) if workers > 1 else None
+
+    @staticmethod
+    def key(x):
+        return tuple(np.round(x, 12))
 
     def evaluate(self, x):
-        key = tuple(np.round(x, 12))
+        key = self.key(x)
         if key not in self.cache:
             self.count += 1
             try:
                 choice = choice_of(x)
                 sizes = design(self.lib, choice, self.scale)
                 fig = figures(self.lib, sizes, self.scale)
-                result = (fig["power_tt"], violations(fig))
+                margins = violations(fig)
+                if OBJECTIVE == "noise":
+                    result = (fig["noise"], np.delete(margins, CONSTRAINT_NAMES.index("noise")))
+                else:
+                    result = (fig["power_tt"], margins)
             except (ArithmeticError, devices.TableError, ValueError, np.linalg.LinAlgError):
-                result = (1.0, np.full(len(CONSTRAINT_NAMES), 1e3))
+                count = len(CONSTRAINT_NAMES) - (OBJECTIVE == "noise")
+                result = (1.0, np.full(count, 1e3))
             if len(self.cache) > 200000:
                 self.cache.clear()
             self.cache[key] = result
         return self.cache[key]
 
+    def evaluate_all(self, columns):
+        """Results for each column of an (N, S) array, new ones spread over the pool."""
+        points = list(np.asarray(columns, dtype=float).T)
+        new = list({self.key(x): x for x in points if self.key(x) not in self.cache}.values())
+        if self.pool and new:
+            for x, result in zip(new, self.pool.map(_evaluate_in_worker, new)):
+                self.count += 1
+                self.cache[self.key(x)] = result
+        return [self.evaluate(x) for x in points]
+
     def objective(self, x):
-        return self.evaluate(x)[0]
+        x = np.asarray(x, dtype=float)
+        if x.ndim == 1:
+            return self.evaluate(x)[0]
+        return np.array([power for power, _ in self.evaluate_all(x)])
 
     def constraints(self, x):
-        return self.evaluate(x)[1]
+        x = np.asarray(x, dtype=float)
+        if x.ndim == 1:
+            return self.evaluate(x)[1]
+        return np.array([margins for _, margins in self.evaluate_all(x)]).T
 
 
-def search(lib, maxiter, popsize):
-    problem = Problem(lib)
+_WORKER = None
+
+
+def _start_worker():
+    global _WORKER
+    _WORKER = Problem(devices.Library())
+
+
+def _evaluate_in_worker(x):
+    return _WORKER.evaluate(x)
+
+
+def search(lib, maxiter, popsize, workers=1):
+    problem = Problem(lib, workers)
     constraint = optimize.NonlinearConstraint(problem.constraints, -np.inf, 0.0)
-    result = optimize.differential_evolution(
-        problem.objective, BOUNDS, constraints=(constraint,), integrality=INTEGRAL,
-        seed=SEED, maxiter=maxiter, popsize=popsize, polish=False, tol=1e-4,
-        mutation=(0.5, 1.0), recombination=0.7, updating="immediate")
+    # whole generations are evaluated at once, which lets them spread over
+    # processes and keeps a fixed seed's result the same for any number of them
+    try:
+        result = optimize.differential_evolution(
+            problem.objective, BOUNDS, constraints=(constraint,), integrality=INTEGRAL,
+            seed=SEED, maxiter=maxiter, popsize=popsize, polish=False, tol=1e-4,
+            mutation=(0.5, 1.0), recombination=0.7, updating="deferred", vectorized=True)
+    finally:
+        if problem.pool:
+            problem.pool.close()
+            problem.pool.join()
     return problem, result
 
 
@@ -570,16 +708,19 @@ PARAMS = (
     ("bias_nb2_w", "bias_nb2_l", "bias_nb2_ng", "nb2", "bias diode of nb2, 20 uA"),
     ("bias_pcm_w", "bias_pcm_l", "bias_pcm_ng", "pcm", "bias diode of pcm, 20 uA"),
     ("bias_ncm_w", "bias_ncm_l", "bias_ncm_ng", "ncm", "bias diode of ncm, 20 uA"),
+    ("bias_cmi_w", "bias_cmi_l", "bias_cmi_ng", "cmi", "vcmi replica diode, 20 uA"),
 )
 CAPS = (("ota_cm1_w", "ota_cm1_l", "cm1_side", "Cm1, each of two"),
         ("ota_cm2_w", "ota_cm2_l", "cm2_side", "Cm2, each of two"))
 
 
-def write_sizes(path, sizes, choice, fig):
+def write_sizes(path, sizes, choice, fig, missed=()):
     lines = [GENERATOR,
              "* " + "=" * 78,
              "* ota_sizes.spice      Sizes of the three-stage NMC OTA",
              "* " + "=" * 78]
+    if missed:
+        lines.append("* The design misses these limits of the script's model: " + ", ".join(missed))
 
     def param(name, value, note=""):
         text = f".param {name:<12} = {value:<12}"
@@ -631,15 +772,21 @@ def read_sizes(path):
     text = path.read_text()
     values = {}
     for number, line in enumerate(text.splitlines(), start=1):
-        if line.startswith(".param"):
-            match = re.match(r"\.param\s+(\w+)\s*=\s*([0-9.eE+-]+)\s*(\$.*)?$", line)
+        if not line.startswith(".param"):
+            continue
+        body = line[len(".param"):].split("$")[0]
+        pairs = re.findall(r"(\w+)\s*=\s*(\S+)", body)
+        if not pairs or re.sub(r"(\w+)\s*=\s*(\S+)", "", body).strip():
+            raise ValueError(f"{path}:{number}: cannot read '{line}'")
+        for name, value in pairs:
+            match = re.fullmatch(r"([0-9.]+(?:[eE][+-]?[0-9]+)?)(u?)", value)
             if not match:
                 raise ValueError(f"{path}:{number}: cannot read '{line}'")
-            values[match.group(1)] = float(match.group(2))
+            values[name] = float(match.group(1)) * (1e-6 if match.group(2) else 1.0)
+    # hand-written sizes carry no design point
     point = re.search(r"alpha (\S+)\s+zeta (\S+)\s+z1 (\S+)\s+z2 (\S+)\s+wn (\S+)", text)
-    if not point:
-        raise ValueError(f"{path}: no design point line")
-    alpha, zeta, z1, z2, wn = (float(v) for v in point.groups())
+    if point:
+        point = tuple(float(v) for v in point.groups())
 
     def dev(kind, w, l, ng, vsb=0.0):
         return Device(kind, values[l] * 1e6, values[w] * 1e6, int(values[ng]), vsb)
@@ -658,11 +805,12 @@ def read_sizes(path):
             nb2=dev("nmos", "bias_nb2_w", "bias_nb2_l", "bias_nb2_ng"),
             pcm=dev("pmos", "bias_pcm_w", "bias_pcm_l", "bias_pcm_ng"),
             ncm=dev("nmos", "bias_ncm_w", "bias_ncm_l", "bias_ncm_ng"),
+            cmi=dev("nmos", "bias_cmi_w", "bias_cmi_l", "bias_cmi_ng"),
             cm1_side=values["ota_cm1_w"] * 1e6,
             cm2_side=values["ota_cm2_w"] * 1e6)
     except KeyError as missing:
         raise ValueError(f"{path}: no parameter {missing}")
-    return sizes, (alpha, zeta, z1, z2, wn)
+    return sizes, point
 
 
 # ------------------------------------------------------------------------------
@@ -672,10 +820,12 @@ def report(fig, choice=None):
     if choice:
         print(f"poles      alpha {choice.alpha:.3f} zeta {choice.zeta:.3f} z1 {choice.z1:.3f} "
               f"z2 {choice.z2:.3f} wn {choice.wn:.4g}")
+        print(f"levels     o1 drop {choice.o1_drop * 1e3:.0f} mV, vcmi replica at "
+              f"{choice.cmi_ratio:.2f} times the pair's density")
         print(f"lengths    L1 {choice.l1} L3 {choice.l3} L8 {choice.l8} L10 {choice.l10} um, "
               f"gm/ID tt {choice.gmid1:.2f} {choice.gmid3:.2f} {choice.gmid8:.2f} {choice.gmid10:.2f}")
     print(f"power      {fig['power_tt'] * 1e3:.3f} mW at tt")
-    print(f"settling   {fig['t_settle'] * 1e9:.2f} ns (1 + slew ss_cold + linear ss_hot), "
+    print(f"settling   {fig['t_settle'] * 1e9:.2f} ns (slewing at ss_cold, linear at ss_hot), "
           f"drift {fig['drift'] * 1e3:.0f} mV")
     print(f"noise      {fig['noise'] * 1e6:.1f} uV rms at {fig['noise_corner']}, bcs (stages "
           + " ".join(f"{v * 1e6:.1f}" for v in fig["noise_stages"]) + ")")
@@ -685,19 +835,29 @@ def report(fig, choice=None):
         worst = min(f["headroom"], key=f["headroom"].get)
         print(f"{c:<10} gain {f['gain_db']:5.1f} dB  GBW {f['gbw'] / 1e6:5.1f} MHz  "
               f"PM {f['pm']:5.1f}  SR {f['slew'] / 1e6:5.1f} V/us  slew {f['t_slew'] * 1e9:5.2f}  "
-              f"lin {f['t_lin'] * 1e9:5.2f} ns  vcmi {f['levels']['vcmi']:.3f}  "
+              f"lin {f['t_lin'] * 1e9:5.2f} ns  o1 {f['levels']['o1']:.3f}  "
+              f"out {f['levels']['out']:.3f}  tail {f['levels']['t1']:.3f}  "
               f"headroom {worst} {f['headroom'][worst] * 1e3:+.0f} mV")
 
 
 def main(argv=None):
+    global POWER_MAX, OBJECTIVE
     parser = argparse.ArgumentParser(description="Size the NMC OTA and write ota_sizes.spice.")
     parser.add_argument("--maxiter", type=int, default=300)
     parser.add_argument("--popsize", type=int, default=12)
+    parser.add_argument("--workers", type=int, default=1, help="processes for the search")
+    parser.add_argument("--power-max", type=float, default=POWER_MAX * 1e3,
+                        help="OTA power limit at tt, mW")
+    parser.add_argument("--minimize", choices=("power", "noise"), default=OBJECTIVE)
+    parser.add_argument("--force", action="store_true",
+                        help="write the best design even if it misses, naming the misses")
     parser.add_argument("--check", action="store_true",
                         help="evaluate the existing ota_sizes.spice instead of searching")
     parser.add_argument("--output", type=Path, default=SIZES_FILE)
     args = parser.parse_args(argv)
 
+    POWER_MAX = args.power_max * 1e-3
+    OBJECTIVE = args.minimize
     lib = devices.Library()
     scale = bias_scale(lib)
     print("bias scale " + "  ".join(f"{c} {k:.3f}" for c, k in scale.items()))
@@ -708,8 +868,8 @@ def main(argv=None):
         return 0
 
     start = time.time()
-    problem, result = search(lib, args.maxiter, args.popsize)
-    print(f"search: {problem.count} designs in {time.time() - start:.0f} s, {result.message}")
+    problem, result = search(lib, args.maxiter, args.popsize, args.workers)
+    print(f"search: {result.nfev} designs in {time.time() - start:.0f} s, {result.message}")
     choice = choice_of(result.x)
     sizes = design(lib, choice, scale).snapped()
     fig = figures(lib, sizes, scale)
@@ -717,10 +877,11 @@ def main(argv=None):
     missed = misses(fig)
     if missed:
         print("size_ota: the design misses " + ", ".join(missed), file=sys.stderr)
-        return 1
-    write_sizes(args.output, sizes, choice, fig)
+        if not args.force:
+            return 1
+    write_sizes(args.output, sizes, choice, fig, missed)
     print(f"wrote {args.output}")
-    return 0
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

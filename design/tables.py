@@ -2,7 +2,8 @@
 # ==============================================================================
 # tables.py            gm/ID tables and passive corners from the PDK
 # ==============================================================================
-"""Run design/gmid.sp at the four corners and write design/tables/*.csv."""
+"""Run design/gmid.sp and design/bias.sp at the table corners and write
+design/tables/*.csv."""
 
 import os
 import re
@@ -116,6 +117,47 @@ def run_corner(models, mos, temp, workdir):
         if "error" in line.lower():
             raise KitError(f"ngspice at mos_{mos} {temp} C: {line.strip()}")
     return read_ascii_raw(raw)
+
+
+# ------------------------------------------------------------------------------
+# Bias block at one corner
+# ------------------------------------------------------------------------------
+def run_bias(models, corner, workdir):
+    """Reference current (uA) and vcmi (V) of ip/sh_bias.spice at one corner."""
+    name, mos, vdd, temp, res, cap = corner
+    shutil.copy(HERE / "bias.sp", workdir / "bias.sp")
+    shutil.copy(models.parent / ".spiceinit", workdir / ".spiceinit")
+    (workdir / "corner.inc").write_text(
+        f".lib {models / 'cornerMOSlv.lib'} mos_{mos}\n"
+        f".lib {models / 'cornerRES.lib'} res_{res}\n"
+        f".lib {models / 'cornerCAP.lib'} cap_{cap}\n"
+        f".temp {temp}\n.param vdd={vdd}\n"
+        f".include {HERE.parent / 'ip' / 'sh_bias.spice'}\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=workdir, env=env,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    match = re.search(r"^bias iref_ua (\S+) vcmi (\S+) sv (\S+) cmi_w_um (\S+) cmi_l_um (\S+)$",
+                      output, re.M)
+    if result.returncode != 0 or not match:
+        tail = "\n".join(output.splitlines()[-20:])
+        raise KitError(f"bias deck failed at {name}:\n{tail}")
+    values = tuple(float(v) for v in match.groups())
+    iref, vcmi, sv = values[:3]
+    if not (1.0 < iref < 100.0 and 0.0 < sv < vcmi < vdd):
+        raise KitError(f"bias deck at {name}: iref {iref} uA, vcmi {vcmi} V, sv {sv} V "
+                       f"out of range")
+    return values
+
+
+def write_bias(path, values):
+    with open(path, "w") as out:
+        out.write(GENERATOR + "\n")
+        out.write("# operating point of ip/sh_bias.spice, from design/bias.sp; "
+                  "cmi is the vcmi replica diode in effect\n")
+        out.write("corner,iref[uA],vcmi[V],v_sv[V],cmi_w[um],cmi_l[um]\n")
+        for name, row in values.items():
+            out.write(name + "," + ",".join(f"{v:.5g}" for v in row) + "\n")
 
 
 def rows_for(raw, kind, prefix, vsb, temp):
@@ -234,6 +276,12 @@ def main():
         write_table(TABLES / f"pmos_{name}.csv", name, mos, temp, pmos)
         print(f"tables: {name} done")
     write_corners(TABLES / "corners.csv", models)
+    bias = {}
+    for corner in CORNERS:
+        with tempfile.TemporaryDirectory(prefix="bias_") as tmp:
+            bias[corner[0]] = run_bias(models, corner, Path(tmp))
+    write_bias(TABLES / "bias.csv", bias)
+    print("tables: bias done")
     return 0
 
 

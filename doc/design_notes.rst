@@ -266,19 +266,61 @@ The sized design put its poles 0.2 % off the chosen ones. The mirror diodes' wid
 for the output's Vds with a gain taken at the uncorrected width, whose density differs. The
 correction is now repeated until it settles, and the poles come back within 1e-7.
 
-9.2 No feasible design
+9.2 Bias currents and levels from the bias block
+------------------------------------------------
+
+The script first solved the constant-gm loop from the gm/ID tables, which gave the reference
+current +41 % at ss_hot and -16 % at ff_cold, where the bias block gives +20 % and -8 %. It also
+put every tail at a fixed 0.2 V and the stage-1 and output common modes at vcmi and vdd/2. In the
+circuit each switched-capacitor loop holds its control node at its bias diode's voltage plus the
+sensed common mode less the reference, so o1 sits below vcmi by Vsg3 less the Vsg of the pcm diode,
+and the outputs move with Vgs10 less the Vgs of the ncm diode.
+
+``make tables`` now also runs the bias block alone at each corner (``design/bias.sp``) and writes
+its reference current, vcmi and resistor node to ``design/tables/bias.csv``. The script takes the
+currents from there, computes vcmi for any size of the replica diode xd5 (now a sized parameter),
+and solves each tail voltage with its pair's source bias. The density of the pcm diode sets the
+stage-1 level and the replica's density sets vcmi, and both are search variables. The gm/ID sweep
+now starts at a Vgs of 0.1 V, because wide tails at ff and 125 C ran below the old 0.2 V start.
+
+The table below compares the script's model of the hand-tuned sizes with run A (open-loop and
+loop benches).
+
+=========  ==============  ==============  ===============  ===============  =============
+corner     gain (dB)       phase (deg)     o1 (V)           outputs (V)      tail t1 (V)
+           model / run A   model / run A   model / run A    model / run A    model / run A
+=========  ==============  ==============  ===============  ===============  =============
+tt         74.8 / 73.8     65.7 / 65.0     0.557 / 0.560    0.577 / 0.560    0.094 / 0.086
+ss_hot     65.8 / 66.3     67.2 / 66.1     0.635 / 0.602    0.507 / 0.460    0.108 / 0.097
+ss_cold    76.6 / 75.7     65.8 / 67.7     0.555 / 0.537    0.514 / 0.488    0.050 / 0.042
+ff_cold    78.9 / 77.3     64.5 / 64.1     0.504 / 0.538    0.642 / 0.637    0.085 / 0.078
+=========  ==============  ==============  ===============  ===============  =============
+
+9.3 Settling estimate
+---------------------
+
+The script added the whole slewing time at ss_cold to the whole linear settling time at ss_hot.
+For the hand-tuned sizes that gave 40.1 ns, against 34.4 ns from the settle bench at ss_cold in
+run A, because the output leaves slewing when its error falls to the slew rate times the loop's
+time constant, and settles linearly from there. The estimate now takes the two regimes in turn
+(30.9 ns for the same sizes), and a test checks it against a slewing first-order loop.
+
+9.4 No feasible design
 ----------------------
 
-The search with differential evolution lands no design that meets every limit of the script's
-model. Its best points settle in about 55 ns with about 315 uV of noise in the model. Three
-errors of the model were found against simulation:
+With the corrected model the search still lands no design that meets every limit of the model.
+Each search below used the fixed seed, a population of 12 a variable and 150 generations
+(``--maxiter 150 --popsize 12``), and took 11 minutes on four processes.
 
-- The constant-gm model gives the reference current +41 % at ss_hot and -16 % at ff_cold, where
-  the bias block gives +20 % and -8 % (testmode bench, run A).
-- The model puts the tails at exactly 0.2 V, while the circuit's tail sits at 0.04 to 0.12 V
-  (section 3.2).
-- The settling estimate adds the cold corner's slewing to the hot corner's linear settling, which
-  is pessimistic against the settle bench.
+- Least power with the OTA at most 2.0 mW: 1.95 mW, settling 49.1 ns, noise 306 uV at 125 C,
+  gain 74.5 dB at tt and 67.7 dB at ss_hot. The slew rate at ss_cold (12.5 V/us) is what misses.
+- Least noise with the OTA at most 3.0 mW: the search ranks designs that miss any limit by the sum
+  of their misses alone, so the objective has no pull until a design meets all the others. It
+  ended at 520 uV.
 
-Until these are corrected, ``design/ota_sizes.spice`` holds the hand-tuned sizes, and the test that
-the searched design meets its noise limit is an expected failure.
+At a fixed pole shape the OTA noise falls as the square root of its power, since every gm and
+capacitor scales together. From the first design's 306 uV at 1.95 mW, the 235 uV of the noise
+budget needs about 3.3 mW for the OTA, over its 2.0 mW budget in the design review (R4). The
+noise and power budgets of the plan conflict at these settling and gain targets, on the model.
+Until a design meets both, ``design/ota_sizes.spice`` holds the hand-tuned sizes, and the test
+that the searched design meets its noise limit is an expected failure.

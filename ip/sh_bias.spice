@@ -40,7 +40,7 @@ xd4  pcm pcm vdda vdda sg13_lv_pmos w={bias_pcm_w} l={bias_pcm_l} ng={bias_pcm_n
 * Input common mode
 * ------------------------------------------------------------------------------
 xp5  vcmi pg vdda vdda sg13_lv_pmos w=10u l=1u ng=2  $ 20 uA copy
-xd5  vcmi vcmi sv vss sg13_lv_nmos w=2u l=0.5u ng=1  $ input pair density and L, so vcmi tracks its Vgs
+xd5  vcmi vcmi sv vss sg13_lv_nmos w={bias_cmi_w} l={bias_cmi_l} ng={bias_cmi_ng}  $ input pair's L, so vcmi tracks its Vgs
 xrv  sv   vss vss rppd w=1u l=34u b=0  $ I x R of about 0.2 V for the tail's Vds, near constant with constant gm
 xcv  vcmi vss cap_cmim w=30u l=30u  $ holds vcmi against the top-plate switch's charge
 

@@ -4,6 +4,7 @@
 
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -33,7 +34,7 @@ def scale(lib):
 
 # a design point inside the search bounds; its sizes go through the same
 # rounding, writing and reading as the output of `make sizes`
-POINT = size_ota.Choice(1.5, 0.7, 3.5, -1.5, 8e8, 14.0, 9.0, 11.0, 8.0, 0.3, 0.5, 0.2, 0.5)
+POINT = size_ota.Choice(1.5, 0.7, 3.5, -1.5, 8e8, 14.0, 9.0, 11.0, 8.0, 0.3, 0.5, 0.2, 0.5, 0.05, 3.0)
 
 
 @pytest.fixture(scope="module")
@@ -159,6 +160,22 @@ def test_slew_rates_per_side():
     assert min(nmc.slew_rates(100e-6, 100e-6, 300e-6, 1e-12, 0.5e-12, 1.5e-12)) == pytest.approx(50e6)
 
 
+@pytest.mark.parametrize("slew", [20e6, 60e6, 1e9])
+def test_two_regime_settling_matches_a_slewing_first_order_loop(slew):
+    tau, step, psi = 3e-9, 0.5, 5e-4
+    dt = 1e-12
+    v, time_s, last_out = 0.0, 0.0, 0.0
+    while time_s < 120e-9:
+        v += max(-slew, min(slew, (step - v) / tau)) * dt
+        time_s += dt
+        if abs(step - v) > psi * step:
+            last_out = time_s
+    t_lin = tau * math.log(1 / psi)
+    expected = size_ota.T_EDGE + last_out
+    assert size_ota.two_regime_settling(slew, step, 1 / (2 * math.pi * tau), t_lin) == \
+        pytest.approx(expected, abs=0.05e-9)
+
+
 # ------------------------------------------------------------------------------
 # Pole placement with C1 and C2
 # ------------------------------------------------------------------------------
@@ -188,7 +205,8 @@ def test_sized_design_returns_the_chosen_poles(lib, scale, chosen):
 
 def test_unrounded_design_returns_the_chosen_poles(lib, scale, chosen):
     _, (alpha, zeta, z1, z2, wn), _ = chosen
-    choice = size_ota.Choice(alpha, zeta, z1, z2, wn, 14.0, 9.0, 11.0, 8.0, 0.3, 0.5, 0.2, 0.5)
+    choice = size_ota.Choice(alpha, zeta, z1, z2, wn, 14.0, 9.0, 11.0, 8.0, 0.3, 0.5, 0.2, 0.5,
+                             0.05, 3.0)
     sizes = size_ota.design(lib, choice, scale)
     model = size_ota.corner_model(lib, sizes, size_ota.DESIGN_CORNER, scale).amplifier
     assert np.allclose(model.poles(), np.sort_complex(nmc.standard_poles(alpha, zeta, wn)),
@@ -205,13 +223,44 @@ def test_cold_corner_slew_binds(chosen):
 
 
 def test_bias_current_falls_cold_and_rises_hot(scale):
-    assert scale["tt"] == pytest.approx(1.0, abs=1e-6)
+    assert scale["tt"] == pytest.approx(1.0, abs=0.03)
     assert scale["ss_cold"] < 0.9 < 1.1 < scale["ss_hot"]
+
+
+# ------------------------------------------------------------------------------
+# Common-mode levels
+# ------------------------------------------------------------------------------
+def test_vcmi_of_the_simulated_replica_is_the_table_value(lib):
+    for corner in devices.CORNER_NAMES:
+        bias = lib.bias[corner]
+        same = size_ota.Device("nmos", bias["cmi_l"], bias["cmi_w"])
+        assert size_ota.vcmi_level(lib, corner, same) == pytest.approx(bias["vcmi"], abs=1e-12)
+        # four times the density lifts vcmi by more than a quarter of it lowers
+        # it, as it must above weak inversion
+        narrow = size_ota.Device("nmos", bias["cmi_l"], bias["cmi_w"] / 4)
+        wide = size_ota.Device("nmos", bias["cmi_l"], bias["cmi_w"] * 4)
+        lift = size_ota.vcmi_level(lib, corner, narrow) - bias["vcmi"]
+        fall = bias["vcmi"] - size_ota.vcmi_level(lib, corner, wide)
+        assert 0.05 < fall < lift < 0.4
+
+
+def test_stage1_level_follows_the_load_bias_density(lib, scale, chosen):
+    sizes, _, _ = chosen
+    i5 = 100e-6 * scale["tt"]
+    # a bias diode at the loads' density puts o1 at vcmi, a wider one below it
+    matched = replace(sizes, pcm=replace(sizes.m3, w_um=sizes.m3.w_um * size_ota.I_REF * 2 / i5
+                                         * scale["tt"]))
+    level = size_ota.common_modes(lib, matched, "tt", scale, i5, 300e-6)
+    assert level["o1"] == pytest.approx(level["vcmi"], abs=1e-9)
+    wider = replace(matched, pcm=replace(matched.pcm, w_um=matched.pcm.w_um * 4))
+    lower = size_ota.common_modes(lib, wider, "tt", scale, i5, 300e-6)
+    assert 0.02 < level["o1"] - lower["o1"] < 0.25
 
 
 def test_noise_violating_point_is_rejected(lib, scale):
     # a fast, lightly compensated shape puts most of the noise of stage 2 out
-    noisy = size_ota.Choice(0.6, 0.6, 1.6, -1.2, 8e8, 12.0, 9.0, 11.0, 8.0, 0.3, 0.5, 0.2, 0.5)
+    noisy = size_ota.Choice(0.8, 0.6, 1.6, -1.2, 8e8, 12.0, 9.0, 11.0, 8.0, 0.3, 0.5, 0.2, 0.5,
+                            0.05, 3.0)
     sizes = size_ota.design(lib, noisy, scale)
     fig = size_ota.figures(lib, sizes, scale)
     assert fig["noise"] > size_ota.NOISE_MAX
@@ -238,6 +287,11 @@ def test_searched_design_meets_its_noise_limit():
 def test_garbled_table_fails_naming_file_and_line(name, line):
     with pytest.raises(devices.TableError, match=rf"{name}:{line}:"):
         devices.Table(CASES / name)
+
+
+def test_garbled_bias_table_fails_naming_file_and_line():
+    with pytest.raises(devices.TableError, match=r"bias_garbled.csv:5:"):
+        devices.read_bias(CASES / "bias_garbled.csv")
 
 
 def test_missing_table_fails(tmp_path):
