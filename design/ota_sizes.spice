@@ -8,13 +8,13 @@
 .param ota_w1=4u    ota_l1=0.5u ota_ng1=4
 .param ota_w3=12u   ota_l3=0.5u ota_ng3=4
 .param ota_w5=48u   ota_l5=1u   ota_ng5=8
-.param ota_w6=6u    ota_l6=0.5u ota_ng6=2
+.param ota_w6=12u   ota_l6=0.5u ota_ng6=4
 .param ota_w7=4u    ota_l7=0.3u ota_ng7=2
 .param ota_w9=36u   ota_l9=1u   ota_ng9=6
-.param ota_w8=80u   ota_l8=0.3u ota_ng8=20
-.param ota_w10=30u  ota_l10=0.5u ota_ng10=10
+.param ota_w8=120u  ota_l8=0.3u ota_ng8=30
+.param ota_w10=45u  ota_l10=0.5u ota_ng10=15
 .param ota_cm1_w=28u ota_cm1_l=28u
-.param ota_cm2_w=15u ota_cm2_l=15u
+.param ota_cm2_w=18.4u ota_cm2_l=18.4u
 .param bias_nb1_w=6u bias_nb1_l=1u   bias_nb1_ng=2
 .param bias_nb2_w=6u bias_nb2_l=1u   bias_nb2_ng=2
 .param bias_pcm_w=8u bias_pcm_l=0.5u bias_pcm_ng=2
