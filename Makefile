@@ -18,7 +18,7 @@ tables:
 	$(PYTHON) design/tables.py
 
 sizes:
-	$(PYTHON) design/size_ota.py
+	$(PYTHON) design/size_ota.py --workers $(JOBS)
 
 logic:
 	$(PYTHON) rtl/build_logic.py

@@ -8,7 +8,9 @@ Sutor sample-and-hold design notes
 These notes keep each design failure met while the first cut was built, with its cause and its
 fix, and the attempts made on rows that are still unmet. Figures name the run that gave them. A run
 named "sim" is ``signoff sim signoff/sutor.toml BENCH --corner CORNER`` on the schematic. Run A
-is the sign-off run ``signoff run signoff/sutor.toml -j 6`` on the schematic at commit 28d2187.
+is the sign-off run ``signoff run signoff/sutor.toml -j 6`` on the schematic at commit 28d2187,
+with the sizes of section 3.3. Run B is the same with the sizes of noise attempt 5, which were not
+kept, and run C the same (``-j 7``) at commit 778a96a, with the sizes of noise attempt 4.
 
 2 Bias block
 ============
@@ -203,9 +205,10 @@ every corner converge (loop bench at ss_cold: 71.4 deg, sim; 67.7 deg in run A).
 ------------------------------------------
 
 In run A the offset and test-mode benches reached some of their operating points only by
-ngspice's transient fallback, which signoff reports as a note. The offset read comes from a
-1 us transient in mode 01 and the bias read from a 1 us transient in mode 11, each averaged over
-the last 100 ns. The cause of the fallback has not been traced yet.
+ngspice's transient fallback, which signoff reports as a note, and in run C also the function,
+SFDR and power benches. The offset read comes from a 1 us transient in mode 01 and the bias read
+from a 1 us transient in mode 11, each averaged over the last 100 ns, and the whole-circuit benches
+measure after their start-up samples. The cause of the fallback has not been traced yet.
 
 8 Unmet rows
 ============
@@ -231,9 +234,23 @@ Attempt 3, longer switch devices to cut their leakage noise (S2 PMOS 0.13 to 0.2
 above 1 MHz 441 uV, so the switches' leakage was not the main term.
 
 With the sizes of run A (wider tails, section 3.3) the noise rose to 503 uV at tt and 543 uV at
-ff_cold (125 C). Three attempts leave the peak of the non-dominant pole pair in place, so the
-noise row stays on the pending list with its figure, until the design script's pole placement can
-be applied to the circuit (section 9).
+ff_cold (125 C).
+
+Attempt 4, guided by the design script's corrected model (section 9.2). The model gives 461 uV for
+the sizes of run A at ff and 125 C, of which the stage-2 term is 345 uV, and it gave 489 uV for
+the sizes of attempt 2, as the simulation did. Cm2 now has 1.5 times the area (18.4 um square),
+the stage-3 devices are 1.5 times as wide (M8 120 um, M10 45 um, at 1.5 times the current), and
+the stage-2 pair twice as wide (12 um). The model gives 364 uV. Run C gives 406 uV at tt and
+441 uV at ff_cold, settling 31.4 ns at ss_cold (from 34.4), and 2.61 mW (from 1.74). These sizes
+were kept.
+
+Attempt 5, attempt 4 with the stage-1 loads and their bias diode at 1 um: 394 uV at tt and
+422 uV at ff_cold (run B). The offset read error at ss_hot rose to 0.498 mV, with 5 of 20
+samples over the 0.3 mV of the offset row, so these sizes were not kept.
+
+At a fixed pole shape the OTA noise falls only as the square root of its power, and the script's
+search finds no design that meets the noise budget within the OTA power budget (section 9.4).
+The noise row stays on the pending list with 441 uV.
 
 8.2 DC gain at ss_hot
 ---------------------
@@ -246,9 +263,22 @@ Attempt 2, lower density of the load bias diode and wider tails (section 3.3): 6
 Attempt 3, the same with the vcmi replica resistor at 50 um: 63.6 dB at ss_hot (sim), so it was
 not kept.
 
-The row stays on the pending list with 66.3 dB at ss_hot.
+Attempt 4, on the sizes of noise attempt 5: the input pair, the stage-2 pair and the stage-3
+sinks at 1 um (twice as wide, the sinks 1.5 times), and the vcmi replica at 1 um. The model gave
+71.5 dB at ss_hot and the open-loop bench 71.3 dB (sim). Settling at ss_cold rose to 37.2 ns,
+and at ff_cold the loop bench found the output common-mode loop gain below 0 dB at every
+frequency, with an operating-point check of 38.8 mV, so the loop's margin could not be measured.
+These sizes were not kept, and the cause at ff_cold has not been traced.
 
-8.3 Switches at ss_cold
+The row stays on the pending list with 65.7 dB at ss_hot (run C).
+
+8.3 Power against the plan's budget
+-----------------------------------
+
+Noise attempt 4 raised the power at tt to 2.61 mW in run C. The power row (3.6 mW) is met, but
+the plan's budget of 2.4 mW for the whole circuit (design review, R4) is exceeded by 0.21 mW.
+
+8.4 Switches at ss_cold
 -----------------------
 
 S1 and S3 miss their budgets at ss_cold (554 and 968 ohm in run A) and S1 also at ss_hot

@@ -7,8 +7,8 @@ Sutor design review table
 
 The plan of the sample-and-hold was reviewed before the first cut, and each finding was fixed in the
 plan. The table below gives, for each finding, the failing case, its severity, the fix, and the test
-or run that covers it with its result so far. Run A is the sign-off run
-``signoff run signoff/sutor.toml -j 6`` on the schematic at commit 28d2187, all four corners.
+or run that covers it with its result so far. Run C is the sign-off run
+``signoff run signoff/sutor.toml -j 7`` on the schematic at commit 778a96a, all four corners.
 
 .. list-table::
    :header-rows: 1
@@ -24,14 +24,14 @@ or run that covers it with its result so far. Run A is the sign-off run
        with the wrong sign and the read error is twice the offset.
      - blocks offset_read
      - The pad routes are crossed (outn to atp, outp to atn), so V(atp) - V(atn) = +Vos.
-     - Offset row, 20 fixed-seed samples a corner with offsets of both signs. Run A: worst read
-       error 0.262 mV at ss_hot, 0.097 mV at tt (limit 0.3 mV). Met.
+     - Offset row, 20 fixed-seed samples a corner with offsets of both signs. Run C: worst read
+       error 0.181 mV at ss_hot, 0.068 mV at tt (limit 0.3 mV). Met.
    * - R2
      - The constant-gm bias holds gm1, so the tail current falls at ss_cold and slewing binds
        there, not at ss_hot.
      - blocks settling
      - Settling is checked at both slow corners, with the tail sized from the cold current.
-     - Settle row: run A gives 34.4 ns at ss_cold and 20.4 ns at ss_hot (limit 40). The
+     - Settle row: run C gives 31.4 ns at ss_cold and 19.3 ns at ss_hot (limit 40). The
        design-script test of the cold-corner slew passes on its test design point.
    * - R3
      - The noise budget left out 1/beta, the flip switch S3 and the bcs capacitors, and sums to more
@@ -39,22 +39,23 @@ or run that covers it with its result so far. Run A is the sign-off run
      - blocks noise
      - The OTA is budgeted at 235 uV, S3 at 50 uV (Ron at most 450 ohm), kT/C at 111 uV, at 125 C
        with bcs capacitors, and the design script applies that constraint.
-     - Noise row at every corner at 125 C: run A gives 459 to 543 uV. Missed and listed, with
-       three attempts in the design notes. The script's test that a noisy point is rejected
+     - Noise row at every corner at 125 C: run C gives 377 to 441 uV. Missed and listed, with
+       five attempts in the design notes. The script's test that a noisy point is rejected
        passes.
    * - R4
      - The loads' noise rule applied to stage 3 puts the sinks in triode over half the swing.
      - blocks dc_gain at ss_hot
      - The rule applies to stages 1 and 2 only. Stage 3 runs at about 0.2 V overdrive.
-     - dc_gain row: run A gives 66.3 dB at ss_hot, 73.8 dB at tt (limit 70). Missed at ss_hot and
-       listed; the cause is stage-2 headroom (case S1 below), not stage 3. SFDR 66.3 dB at
-       ss_cold, power 1.74 mW. Met.
+     - dc_gain row: run C gives 65.7 dB at ss_hot, 73.5 dB at tt (limit 70). Missed at ss_hot and
+       listed; the stage-1 and stage-2 pairs set it (case S1 below), not stage 3. SFDR 66.3 dB at
+       ss_cold. Power 2.61 mW meets its row, but is over the 2.4 mW budget of this fix, because
+       stage 3 was widened for noise (design notes, noise).
    * - R5
      - Transmission gates have no overdrive at mid-rail at ss_cold.
      - blocks sfdr, function, phase_margin and settling at ss_cold
      - A switch bench prints the Ron of S1, S2 and S3 at every corner. Where the gates miss, S1 and
        S3 become bootstrapped switches.
-     - Switch bench, project rows switch_s1 to switch_s3: run A gives S1 554 ohm and S3 968 ohm at
+     - Switch bench, project rows switch_s1 to switch_s3: run C gives S1 554 ohm and S3 968 ohm at
        ss_cold (budgets 150 and 450). Missed and listed; the bootstrapped switches are not built
        yet. Function, SFDR, phase margin and settling still meet their rows at ss_cold.
    * - R6
@@ -64,13 +65,13 @@ or run that covers it with its result so far. Run A is the sign-off run
      - The decks hold xp, xn, ctl1 and ctl2 at their settled transient values and print an
        operating-point check.
      - Loop, open-loop and noise benches print the check. The holds use 1 Gohm and four trial
-       operating points instead of 1 Tohm (design notes, loop holds). Run A: every corner ran.
+       operating points instead of 1 Tohm (design notes, loop holds). Run C: every corner ran.
    * - R7
      - The 20 pF pad can make the unity-gain test loop oscillate.
      - blocks offset_read at ff_cold
      - A 1.5 kohm rppd resistor in series with each pad route.
-     - Test-mode bench, project row testmode_loop (at least 45 deg): run A gives 48.9 deg at
-       ss_cold, 53.6 deg at ff_cold. Met.
+     - Test-mode bench, project row testmode_loop (at least 45 deg): run C gives 49.5 deg at
+       ss_cold, 56.5 deg at ff_cold. Met.
    * - R8
      - Track-phase drift of the open OTA adds to the step, and the settle bench has no mismatch.
      - costs settling margin
@@ -83,14 +84,14 @@ or run that covers it with its result so far. Run A is the sign-off run
      - costs phase_margin and settling margin
      - C1 and C2 enter the script's small-signal model, and the poles are placed with them.
      - Script tests: placement with C1 and C2 returns the chosen poles, and the sized design returns
-       them within 1 %. Pass. Loop row at ff_cold: 64.1 deg in run A. Met.
+       them within 1 %. Pass. Loop row at ff_cold: 64.5 deg in run C. Met.
    * - R10
      - CI does not fit in 30 minutes.
      - costs CI margin
      - The offset bench starts in mode 01 with ``.ic`` and takes the internal offset from the same
        instance by ``alterparam``. SFDR stays under 8 CPU-minutes a corner.
-     - Run A took 461 s of wall time with six jobs. Per run, from the bench logs: SFDR at most
-       335 s a corner, an offset sample at most 5 s, about 42 CPU-minutes in all.
+     - Run C took 406 s of wall time with seven jobs. Per run, from the bench logs: SFDR at most
+       309 s a corner, an offset sample at most 7 s, about 39 CPU-minutes in all.
 
 2 Cases of the second review
 ============================
@@ -115,6 +116,6 @@ same form.
      - The stage-1 common mode o1 is lowered by a lower density of the load's bias diode, and the
        tails are widened, so the stage-2 pair stays in saturation. The slew of each side is taken
        as I5/(2 Cm1).
-     - Held at ss_hot on the first cut: 51.7 dB and a 1.5 mV held error. After the fix run A gives
-       a held error of 0.354 mV and 66.3 dB at ss_hot, so dc_gain is still missed and listed.
-       Settling at ss_cold is 34.4 ns, so the output shorting switch was not added.
+     - Held at ss_hot on the first cut: 51.7 dB and a 1.5 mV held error. After the fix run C gives
+       a held error of 0.430 mV and 65.7 dB at ss_hot, so dc_gain is still missed and listed.
+       Settling at ss_cold is 31.4 ns, so the output shorting switch was not added.

@@ -62,27 +62,27 @@ The test pins select one of four modes.
 ## 3 Results
 
 The figures below come from the schematic (every analog block as transistors, estimated wire loads,
-no layout). They were made by the sign-off run `signoff run signoff/sutor.toml -j 6` on commit
-28d2187, called run A in the design notes. The noise figures are estimates at 125 C from `.noise`,
+no layout). They were made by the sign-off run `signoff run signoff/sutor.toml -j 7` on commit
+778a96a, called run C in the design notes. The noise figures are estimates at 125 C from `.noise`,
 because ngspice has no periodic noise analysis.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| held error (mV) | <= 1.0 | 0.116 | 0.354 | 0.104 | 0.071 | met |
-| settling, 0.05 % (ns) | <= 40 | 22.0 | 20.4 | 34.4 | 20.0 | met; stretch 30 missed at ss_cold |
-| phase margin (deg) | >= 55 | 65.0 | 66.1 | 67.7 | 64.1 | met |
-| common-mode phase margin (deg) | >= 45 | 90.7 | 87.0 | 86.8 | 99.5 | met |
+| held error (mV) | <= 1.0 | 0.119 | 0.430 | 0.098 | 0.068 | met |
+| settling, 0.05 % (ns) | <= 40 | 17.2 | 19.3 | 31.4 | 17.3 | met; stretch 30 missed at ss_cold |
+| phase margin (deg) | >= 55 | 64.7 | 66.1 | 67.1 | 64.5 | met |
+| common-mode phase margin (deg) | >= 45 | 94.6 | 90.6 | 91.3 | 98.1 | met |
 | start-up (us) | <= 10 | 0.80 | 0.91 | 0.84 | 0.79 | met |
-| DC gain (dB) | >= 70 | 73.8 | 66.3 | 75.7 | 77.3 | missed at ss_hot |
-| SFDR (dB) | >= 60 | 87.0 | 76.6 | 66.3 | 100.3 | met |
-| noise at 125 C (uVrms) | <= 300 | 503 | 459 | 459 | 543 | missed |
-| power (mW) | <= 3.6 | 1.74 | | | | met |
-| offset read error, worst of 20 (mV) | <= 0.3 | 0.097 | 0.262 | 0.155 | 0.039 | met |
-| offset sigma, 20 samples (mV) | stretch <= 2 | 3.83 | | | | stretch missed |
+| DC gain (dB) | >= 70 | 73.5 | 65.7 | 75.7 | 77.7 | missed at ss_hot |
+| SFDR (dB) | >= 60 | 86.6 | 76.5 | 66.3 | 100.6 | met |
+| noise at 125 C (uVrms) | <= 300 | 406 | 377 | 377 | 441 | missed |
+| power (mW) | <= 3.6 | 2.61 | | | | met |
+| offset read error, worst of 20 (mV) | <= 0.3 | 0.068 | 0.181 | 0.092 | 0.029 | met |
+| offset sigma, 20 samples (mV) | stretch <= 2 | 3.82 | | | | stretch missed |
 | switch S1 Ron (ohm) | <= 150 | 124 | 228 | 554 | 67 | missed at ss_hot, ss_cold |
 | switch S2 Ron at vcmi (ohm) | <= 2000 | 525 | 727 | 1576 | 313 | met |
 | switch S3 Ron (ohm) | <= 450 | 219 | 408 | 968 | 118 | missed at ss_cold |
-| test-mode loop phase margin (deg) | >= 45 | 57.5 | 60.6 | 48.9 | 53.6 | met |
+| test-mode loop phase margin (deg) | >= 45 | 58.8 | 61.4 | 49.5 | 56.5 | met |
 | bias read error at atb (%) | <= 5 | 0.16 | 1.14 | 1.29 | 1.59 | met |
 
 The model's settling agreement and the logic's bench, reset test and routed timing are not measured
@@ -106,7 +106,10 @@ make test
 ```
 
 `make logic` rebuilds the kit-cell netlist of the control logic from `rtl/sh_ctrl.sv`, `make tables`
-sweeps the gm/ID tables, and `make sizes` runs the OTA design script.
+sweeps the gm/ID tables and the bias block, and `make sizes` runs the OTA design script. The sizes
+in `design/ota_sizes.spice` are hand-tuned with the script's model, because its search has not yet
+found a design that meets every limit of that model; `make sizes` replaces them only with one
+that does.
 
 ## 5 Files
 
