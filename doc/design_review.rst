@@ -118,4 +118,6 @@ same form.
        as I5/(2 Cm1).
      - Held at ss_hot on the first cut: 51.7 dB and a 1.5 mV held error. After the fix run C gives
        a held error of 0.430 mV and 65.7 dB at ss_hot, so dc_gain is still missed and listed.
-       Settling at ss_cold is 31.4 ns, so the output shorting switch was not added.
+       Settling at ss_cold is 31.4 ns, so the output shorting switch was not added. The project
+       row stage2_headroom keeps the case: the open-loop bench prints the stage-2 pair's Vds over
+       its Vdsat, 68.6 mV at ss_hot and 295 mV at tt (sim, the sizes of run C).

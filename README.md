@@ -84,6 +84,10 @@ because ngspice has no periodic noise analysis.
 | switch S3 Ron (ohm) | <= 450 | 219 | 408 | 968 | 118 | missed at ss_cold |
 | test-mode loop phase margin (deg) | >= 45 | 58.8 | 61.4 | 49.5 | 56.5 | met |
 | bias read error at atb (%) | <= 5 | 0.16 | 1.14 | 1.29 | 1.59 | met |
+| stage-2 pair Vds over Vdsat (mV) | >= 0 | 295 | 68.6 | 275 | 470 | met |
+
+The stage-2 headroom row was added after run C. Its figures come from
+`signoff sim signoff/sutor.toml openloop --corner tt,ss_hot,ss_cold,ff_cold` on the same sources.
 
 The model's settling agreement and the logic's bench, reset test and routed timing are not measured
 yet, because the real-number model, the logic bench and the OpenROAD flow are not built.
