@@ -179,65 +179,46 @@ class Table:
 # ------------------------------------------------------------------------------
 # Passive corners
 # ------------------------------------------------------------------------------
-def read_corners(path=TABLES / "corners.csv"):
+def _read_corner_table(path, columns, text_columns):
+    """Rows of a generated per-corner table by corner name, numbers past the text."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such table")
     lines = path.read_text().splitlines()
     _check_generated(path, lines)
     header_at = next((i for i, l in enumerate(lines) if not l.startswith("#")), None)
-    if header_at is None or _strip_units(lines[header_at]) != CORNER_COLUMNS:
-        raise TableError(f"{path}:{(header_at or 0) + 1}: header is not "
-                         f"{','.join(CORNER_COLUMNS)}")
-    corners = {}
+    if header_at is None or _strip_units(lines[header_at]) != columns:
+        raise TableError(f"{path}:{(header_at or 0) + 1}: header is not {','.join(columns)}")
+    rows = {}
     for number, line in enumerate(lines[header_at + 1:], start=header_at + 2):
         if not line.strip():
             continue
         fields = line.split(",")
-        if len(fields) != len(CORNER_COLUMNS):
-            raise TableError(f"{path}:{number}: {len(fields)} fields, expected "
-                             f"{len(CORNER_COLUMNS)}")
+        if len(fields) != len(columns):
+            raise TableError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
         try:
-            values = [fields[0], fields[1]] + [float(f) for f in fields[2:]]
+            values = fields[:text_columns] + [float(f) for f in fields[text_columns:]]
         except ValueError:
             raise TableError(f"{path}:{number}: not a number in '{line}'")
-        corners[fields[0]] = dict(zip(CORNER_COLUMNS, values))
-    missing = [c for c in TABLE_CORNERS if c not in corners]
+        rows[fields[0]] = (number, dict(zip(columns, values)))
+    missing = [c for c in TABLE_CORNERS if c not in rows]
     if missing:
         raise TableError(f"{path}: no row for {', '.join(missing)}")
-    return corners
+    return rows
+
+
+def read_corners(path=TABLES / "corners.csv"):
+    rows = _read_corner_table(path, CORNER_COLUMNS, 2)
+    return {corner: row for corner, (_, row) in rows.items()}
 
 
 def read_bias(path=TABLES / "bias.csv"):
     """Reference current (A) and vcmi (V) of the bias block at each corner."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no such table")
-    lines = path.read_text().splitlines()
-    _check_generated(path, lines)
-    header_at = next((i for i, l in enumerate(lines) if not l.startswith("#")), None)
-    if header_at is None or _strip_units(lines[header_at]) != BIAS_COLUMNS:
-        raise TableError(f"{path}:{(header_at or 0) + 1}: header is not "
-                         f"{','.join(BIAS_COLUMNS)}")
     bias = {}
-    for number, line in enumerate(lines[header_at + 1:], start=header_at + 2):
-        if not line.strip():
-            continue
-        fields = line.split(",")
-        try:
-            if len(fields) != len(BIAS_COLUMNS):
-                raise ValueError
-            values = [float(f) for f in fields[1:]]
-        except ValueError:
-            raise TableError(f"{path}:{number}: cannot read '{line}'")
-        if min(values) <= 0:
+    for corner, (number, row) in _read_corner_table(path, BIAS_COLUMNS, 1).items():
+        if min(row[name] for name in BIAS_COLUMNS[1:]) <= 0:
             raise TableError(f"{path}:{number}: values must be positive")
-        iref, vcmi, v_sv, cmi_w, cmi_l = values
-        bias[fields[0]] = {"iref": iref * 1e-6, "vcmi": vcmi, "v_sv": v_sv,
-                           "cmi_w": cmi_w, "cmi_l": cmi_l}
-    missing = [c for c in TABLE_CORNERS if c not in bias]
-    if missing:
-        raise TableError(f"{path}: no row for {', '.join(missing)}")
+        bias[corner] = dict(row, iref=row["iref"] * 1e-6)
     return bias
 
 
