@@ -274,8 +274,8 @@ Attempt 5, the same longer devices on the sizes of run C (without the 1 um stage
 open-loop bench gave 70.3 dB at ss_hot and the offset sigma fell to 2.1 mV, but settling at
 ss_cold rose to 49.6 ns, the loop bench at tt found no crossing of the output common-mode loop,
 and the noise deck's operating-point check at ff_cold read 269 mV (sim), so these sizes were not
-kept either. Both attempts point at the output common-mode loop with the 1 um sinks, which has
-not been traced.
+kept either. In both attempts the output common-mode loop misbehaved at some corner once the
+sinks were at 1 um, and the cause has not been traced.
 
 The row stays on the pending list with 65.7 dB at ss_hot (run C).
 
