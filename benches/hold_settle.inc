@@ -4,7 +4,7 @@
 * Runs inside .control after 'run'. It reads the state 1 ns before the sixth hold
 * ends, then sets the DC holds so that the operating point lands on it. The off
 * switches' leakage moves the held nodes, so the hold levels are corrected from
-* the common-mode errors of four trial operating points. Levels pass between plots
+* the common-mode errors of eight trial operating points. Levels pass between plots
 * as shell variables, because each analysis starts a new plot.
 meas tran xp_settled find v(xp_amp) at=598.5n
 meas tran xn_settled find v(xn_amp) at=598.5n
@@ -38,7 +38,7 @@ set hold2 = "$&hold2_level"
 * ------------------------------------------------------------------------------
 * Trial operating points
 * ------------------------------------------------------------------------------
-repeat 4
+repeat 8
   alter vholdp dc = $holdp
   alter vholdn dc = $holdn
   alter vhold1 dc = $hold1
@@ -65,14 +65,15 @@ alter vholdn dc = $holdn
 alter vhold1 dc = $hold1
 alter vhold2 dc = $hold2
 op
-let o1_shift = abs((v(o1p) + v(o1n)) / 2 - $o1_target)
-let out_shift = abs((v(outp) + v(outn)) / 2 - $out_target)
-let tail_shift = abs(v(xota.t1) - $tail_target)
-let op_check_mv = 1000 * o1_shift
-if out_shift > o1_shift
-  let op_check_mv = 1000 * out_shift
+let o1_shift_mv = 1000 * abs((v(o1p) + v(o1n)) / 2 - $o1_target)
+let out_shift_mv = 1000 * abs((v(outp) + v(outn)) / 2 - $out_target)
+let tail_shift_mv = 1000 * abs(v(xota.t1) - $tail_target)
+print o1_shift_mv out_shift_mv tail_shift_mv
+let op_check_mv = o1_shift_mv
+if out_shift_mv > op_check_mv
+  let op_check_mv = out_shift_mv
 end
-if tail_shift * 1000 > op_check_mv
-  let op_check_mv = 1000 * tail_shift
+if tail_shift_mv > op_check_mv
+  let op_check_mv = tail_shift_mv
 end
 print op_check_mv

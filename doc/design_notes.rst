@@ -162,8 +162,17 @@ settings have not yet been compared on the same held samples.
 
 Holding the switched-capacitor nodes through 1 Tohm left their operating point to the off
 switches' leakage, and the loop rails. Each loop capacitor now has 1 Gohm beside it, and the hold
-levels are corrected over four trial operating points. The loop bench prints the operating-point
-check (3.8 mV at tt, sim).
+levels are corrected over trial operating points. The loop bench prints the operating-point
+check (3.8 mV at tt, sim, with four trials).
+
+7.2.1 Held operating point off at 125 C
+---------------------------------------
+
+With four trial operating points the held point still differed from the transient by up to
+11.4 mV at ss_hot and 20.7 mV in the noise deck at ff_cold and 125 C (run C), over the 5 mV that
+the design review asks for. Eight trials bring every corner under 2 mV (sim, loop and noise
+benches, 1.74 mV worst), and the figures moved by less than 0.3 %. Project rows now hold the
+check of the loop, open-loop and noise benches at 5 mV.
 
 7.3 Injection floor at the control gates
 ----------------------------------------

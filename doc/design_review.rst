@@ -64,8 +64,10 @@ or run that covers it with its result so far. Run C is the sign-off run
      - blocks phase_margin, cm_phase_margin, noise
      - The decks hold xp, xn, ctl1 and ctl2 at their settled transient values and print an
        operating-point check.
-     - Loop, open-loop and noise benches print the check. The holds use 1 Gohm and four trial
-       operating points instead of 1 Tohm (design notes, loop holds). Run C: every corner ran.
+     - Loop, open-loop and noise benches print the check, and the project rows hold_point_loop,
+       hold_point_openloop and hold_point_noise hold it at 5 mV. The holds use 1 Gohm and eight
+       trial operating points instead of 1 Tohm (design notes, loop holds). Under 2 mV at every
+       corner (sim); with four trials run C had up to 20.7 mV.
    * - R7
      - The 20 pF pad can make the unity-gain test loop oscillate.
      - blocks offset_read at ff_cold

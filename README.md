@@ -85,9 +85,13 @@ because ngspice has no periodic noise analysis.
 | test-mode loop phase margin (deg) | >= 45 | 58.8 | 61.4 | 49.5 | 56.5 | met |
 | bias read error at atb (%) | <= 5 | 0.16 | 1.14 | 1.29 | 1.59 | met |
 | stage-2 pair Vds over Vdsat (mV) | >= 0 | 295 | 68.6 | 275 | 470 | met |
+| held point against transient, loop and open-loop benches (mV) | <= 5 | 0.13 | 0.91 | 0.15 | 0.03 | met |
+| held point against transient, noise bench at 125 C (mV) | <= 5 | 1.32 | 0.91 | 0.91 | 1.74 | met |
 
-The stage-2 headroom row was added after run C. Its figures come from
-`signoff sim signoff/sutor.toml openloop --corner tt,ss_hot,ss_cold,ff_cold` on the same sources.
+The last three rows were added after run C, with eight trial operating points in the AC and
+noise benches instead of four. Their figures come from `signoff sim signoff/sutor.toml openloop`
+and `signoff sim signoff/sutor.toml noise loop`, each with `--corner tt,ss_hot,ss_cold,ff_cold`,
+on the same circuit.
 
 The model's settling agreement and the logic's bench, reset test and routed timing are not measured
 yet, because the real-number model, the logic bench and the OpenROAD flow are not built.
