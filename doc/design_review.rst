@@ -122,4 +122,5 @@ same form.
        a held error of 0.430 mV and 65.7 dB at ss_hot, so dc_gain is still missed and listed.
        Settling at ss_cold is 31.4 ns, so the output shorting switch was not added. The project
        row stage2_headroom keeps the case: the open-loop bench prints the stage-2 pair's Vds over
-       its Vdsat, 68.6 mV at ss_hot and 295 mV at tt (sim, the sizes of run C).
+       its Vdsat, 79.7 mV at ss_hot and 293 mV at tt (sim, the sizes of run C, eight trial
+       operating points).

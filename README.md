@@ -84,7 +84,7 @@ because ngspice has no periodic noise analysis.
 | switch S3 Ron (ohm) | <= 450 | 219 | 408 | 968 | 118 | missed at ss_cold |
 | test-mode loop phase margin (deg) | >= 45 | 58.8 | 61.4 | 49.5 | 56.5 | met |
 | bias read error at atb (%) | <= 5 | 0.16 | 1.14 | 1.29 | 1.59 | met |
-| stage-2 pair Vds over Vdsat (mV) | >= 0 | 295 | 68.6 | 275 | 470 | met |
+| stage-2 pair Vds over Vdsat (mV) | >= 0 | 293 | 79.7 | 274 | 469 | met |
 | held point against transient, loop and open-loop benches (mV) | <= 5 | 0.13 | 0.91 | 0.15 | 0.03 | met |
 | held point against transient, noise bench at 125 C (mV) | <= 5 | 1.32 | 0.91 | 0.91 | 1.74 | met |
 
