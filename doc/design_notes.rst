@@ -246,8 +246,9 @@ With the sizes of run A (wider tails, section 3.3) the noise rose to 503 uV at t
 ff_cold (125 C).
 
 Attempt 4, guided by the design script's corrected model (section 9.2). The model gives 461 uV for
-the sizes of run A at ff and 125 C, of which the stage-2 term is 345 uV, and it gave 489 uV for
-the sizes of attempt 2, as the simulation did. Cm2 now has 1.5 times the area (18.4 um square),
+the sizes of run A at ff and 125 C, of which the stage-2 term is 345 uV. With the changes of
+attempt 2 applied to the sizes of run A it gives 489 uV, the figure that attempt 2 gave in
+simulation on the first cut. Cm2 now has 1.5 times the area (18.4 um square),
 the stage-3 devices are 1.5 times as wide (M8 120 um, M10 45 um, at 1.5 times the current), and
 the stage-2 pair twice as wide (12 um). The model gives 364 uV. Run C gives 406 uV at tt and
 441 uV at ff_cold, settling 31.4 ns at ss_cold (from 34.4), and 2.61 mW (from 1.74). These sizes
@@ -280,7 +281,8 @@ frequency, with an operating-point check of 38.8 mV, so the loop's margin could 
 These sizes were not kept, and the cause at ff_cold has not been traced.
 
 Attempt 5, the same longer devices on the sizes of run C (without the 1 um stage-1 loads): the
-open-loop bench gave 70.3 dB at ss_hot and the offset sigma fell to 2.1 mV, but settling at
+open-loop bench gave 70.3 dB at ss_hot and the offset sigma at ss_hot fell from 3.9 to 2.1 mV
+(sim, 20 samples), but settling at
 ss_cold rose to 49.6 ns, the loop bench at tt found no crossing of the output common-mode loop,
 and the noise deck's operating-point check at ff_cold read 269 mV (sim), so these sizes were not
 kept either. In both attempts the output common-mode loop misbehaved at some corner once the
