@@ -88,6 +88,17 @@ With 40 fF refreshed capacitors the loops needed several microseconds to charge 
 made every whole-circuit bench long. The refreshed capacitors are now about 100 fF, near the
 sensing capacitors, and the benches start the loop nodes near their settled levels with ``.ic``.
 
+4.2 Output common mode below vcm
+--------------------------------
+
+In hold the outputs settle below vcm: by 21 mV at tt, 57 mV at ss_hot, 42 mV at ss_cold and
+25 mV at ff_cold (open-loop bench, final CI run of the sizes of run C). The output loop rests
+where ctl2 less the ncm diode's voltage equals the outputs' common mode less vcm, and the sink
+bias diode runs at the sinks' nominal density, so the offset comes from a difference of Vds or
+of mirrored current between the two, which has not been traced. The open-loop gain is therefore
+read at this level rather than exactly at vcm, and the swing budget loses the same amount at the
+low end.
+
 5 Switches
 ==========
 

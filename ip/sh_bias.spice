@@ -32,16 +32,16 @@ xd1  nb1 nb1 vss vss sg13_lv_nmos w={bias_nb1_w} l={bias_nb1_l} ng={bias_nb1_ng}
 xp2  nb2 pg vdda vdda sg13_lv_pmos w=10u l=1u ng=2  $ 20 uA copy
 xd2  nb2 nb2 vss vss sg13_lv_nmos w={bias_nb2_w} l={bias_nb2_l} ng={bias_nb2_ng}  $ reference of the stage-2 tail
 xp3  ncm pg vdda vdda sg13_lv_pmos w=10u l=1u ng=2  $ 20 uA copy
-xd3  ncm ncm vss vss sg13_lv_nmos w={bias_ncm_w} l={bias_ncm_l} ng={bias_ncm_ng}  $ nominal gate of the stage-3 sinks
+xd3  ncm ncm vss vss sg13_lv_nmos w={bias_ncm_w} l={bias_ncm_l} ng={bias_ncm_ng}  $ stage-3 sinks' density, so ctl2 rests near ncm
 xn4  pcm na vss vss sg13_lv_nmos w=2u l=2u ng=1  $ 20 uA copy of xma
-xd4  pcm pcm vdda vdda sg13_lv_pmos w={bias_pcm_w} l={bias_pcm_l} ng={bias_pcm_ng}  $ nominal gate of the stage-1 loads
+xd4  pcm pcm vdda vdda sg13_lv_pmos w={bias_pcm_w} l={bias_pcm_l} ng={bias_pcm_ng}  $ below the loads' density, which puts o1 under vcmi for stage-2 headroom
 
 * ------------------------------------------------------------------------------
 * Input common mode
 * ------------------------------------------------------------------------------
 xp5  vcmi pg vdda vdda sg13_lv_pmos w=10u l=1u ng=2  $ 20 uA copy
 xd5  vcmi vcmi sv vss sg13_lv_nmos w={bias_cmi_w} l={bias_cmi_l} ng={bias_cmi_ng}  $ input pair's L, so vcmi tracks its Vgs
-xrv  sv   vss vss rppd w=1u l=34u b=0  $ I x R of about 0.2 V for the tail's Vds, near constant with constant gm
+xrv  sv   vss vss rppd w=1u l=34u b=0  $ 0.17 V at tt (0.11 cold, 0.23 hot) under the replica, for the tail's Vds
 xcv  vcmi vss cap_cmim w=30u l=30u  $ holds vcmi against the top-plate switch's charge
 
 * ------------------------------------------------------------------------------
