@@ -134,7 +134,8 @@ must be positive, and each sweep must have its full length, or the bench stops w
 
 With the first, narrower pad routes the drop of the pads' current through the two routes did not
 match well enough for the offset read. Wider gates and a 4 um wide rppd resistor bring the route
-error of the offset read to 9.2 uV or less over 20 samples.
+error of the offset read to 9.2 uV or less over 20 samples (sim, offset bench at tt, first-cut
+OTA).
 
 6 Logic
 =======
@@ -144,7 +145,7 @@ error of the offset read to 9.2 uV or less over 20 samples.
 
 The kit's shortest delay cells gave too short a gap between the early phase ph1e and ph1 at
 ff_cold (0.10 ns with sg13g2_dlygate4sd1, 0.14 ns with sd2). ph1 now passes sg13g2_dlygate4sd3,
-which gives at least 0.251 ns at ff_cold.
+which gives at least 0.251 ns at ff_cold (sim, function bench of the first cut).
 
 6.2 Names lost in synthesis
 ---------------------------
@@ -165,7 +166,8 @@ a message naming the variable.
 ----------------------------------------
 
 With reltol 1e-4 and a 0.1 ns maximum step the function bench took 4 minutes for 1.2 us. With
-reltol 1e-3 and a 1 ns maximum step it takes 96 s at tt, and its held error is 0.132 mV. The two
+reltol 1e-3 and a 1 ns maximum step it takes 96 s at tt, and its held error is 0.132 mV (sim,
+first cut). The two
 settings have not yet been compared on the same held samples.
 
 7.2 Loop holds lost to leakage
