@@ -145,7 +145,7 @@ OTA).
 
 The kit's shortest delay cells gave too short a gap between the early phase ph1e and ph1 at
 ff_cold (0.10 ns with sg13g2_dlygate4sd1, 0.14 ns with sd2). ph1 now passes sg13g2_dlygate4sd3,
-which gives at least 0.251 ns at ff_cold (sim, function bench of the first cut).
+which gives at least 0.251 ns at ff_cold (sim, first cut).
 
 6.2 Names lost in synthesis
 ---------------------------
