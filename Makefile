@@ -6,8 +6,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+REBUILT := build/rebuilt
 
-.PHONY: all tables sizes logic hold test pytest signoff clean
+.PHONY: all tables sizes logic rebuilt hold test pytest signoff crossings settle-worst clean
 
 all: logic sizes
 
@@ -23,6 +24,12 @@ sizes:
 logic:
 	$(PYTHON) rtl/build_logic.py
 
+# The committed generated files, built again from source for the sign-off's
+# comparison ([[rebuilt]] in signoff/sutor.toml)
+rebuilt:
+	@mkdir -p $(REBUILT)
+	$(PYTHON) rtl/build_logic.py --output $(REBUILT)/sh_ctrl.spice
+
 # ------------------------------------------------------------------------------
 # Main job: eight levels sampled and held at the typical corner
 # ------------------------------------------------------------------------------
@@ -37,12 +44,30 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: rebuilt
 	@for config in $(CONFIGS); do \
 	  echo "== $$config"; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
-	  echo "== open items"; cat signoff/pending; \
 	done
+	@echo "== open items"; cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Recorded runs outside CI
+# ------------------------------------------------------------------------------
+# Each block's shortest bench at the crossings of benches/crossings.toml
+CROSSINGS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
+CROSSING_BENCHES := startup openloop loop switch testmode function
+
+crossings:
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
+	    --out build/crossings/$$bench || echo "$$bench: the run failed"; \
+	done 2>&1 | tee build/crossings/summary.txt
+
+# The settle bench at the fixed-seed sample with the largest offset, each corner
+settle-worst:
+	$(PYTHON) benches/settle_worst.py --jobs $(JOBS)
 
 clean:
 	rm -rf build
