@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizes logic hold test pytest signoff clean
+.PHONY: all tables sizes logic layout rules plot hold test pytest signoff clean
 
 all: logic sizes
 
@@ -22,6 +22,18 @@ sizes:
 
 logic:
 	$(PYTHON) rtl/build_logic.py
+
+# ------------------------------------------------------------------------------
+# Layout of the OTA core (build/gds, never committed)
+# ------------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/draw_cells.py
+
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/sh_ota.gds build/gds/sh_cmfb.gds build/gds/sh_bias.gds
+
+plot: layout
+	klayout -zz -r layout/plot_core.py
 
 # ------------------------------------------------------------------------------
 # Main job: eight levels sampled and held at the typical corner

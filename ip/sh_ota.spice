@@ -40,14 +40,4 @@ xcm1p o1n outp cap_cmim w={ota_cm1_w} l={ota_cm1_l}  $ Cm1 spans two inversions,
 xcm1n o1p outn cap_cmim w={ota_cm1_w} l={ota_cm1_l}  $ matched to xcm1p
 xcm2p o2p outn cap_cmim w={ota_cm2_w} l={ota_cm2_l}  $ Cm2 across xm8p, sized with xm8 for the stage-2 noise
 xcm2n o2n outp cap_cmim w={ota_cm2_w} l={ota_cm2_l}  $ Cm2 across xm8n
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-xw1p o1n  vss cparasitic c=15f  $ estimated wire load
-xw1n o1p  vss cparasitic c=15f  $ estimated wire load
-xw2p o2p  vss cparasitic c=10f  $ estimated wire load
-xw2n o2n  vss cparasitic c=10f  $ estimated wire load
-xwop outp vss cparasitic c=20f  $ estimated wire load
-xwon outn vss cparasitic c=20f  $ estimated wire load
 .ends sh_ota
