@@ -49,7 +49,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== $$config"; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \

@@ -4,22 +4,33 @@ Sutor openloop: OTA differential gain in the hold configuration
 * ==============================================================================
 .include hold.inc
 
+* ------------------------------------------------------------------------------
+* Replica of xm6p
+* ------------------------------------------------------------------------------
+* The extracted OTA numbers its devices afresh, so xm6p itself cannot be probed.
+* A device of the same size follows its gate, drain and source through unity
+* followers, which read the nodes without loading them, and gives its Vdsat.
+ereplica_g replica_g 0 o1n 0 1
+ereplica_d replica_d 0 xota.o2p 0 1
+ereplica_s replica_s 0 xota.t2 0 1
+xreplica6 replica_d replica_g replica_s 0 sg13_lv_nmos w={ota_w6} l={ota_l6} ng={ota_ng6}
+
 .tran 0.1n 600n 0 1n
 .control
 save v(xp_amp) v(xn_amp) v(outp) v(outn) v(o1p) v(o1n)
 save v(ctl1_amp) v(ctl2_amp) v(xota.t1)
-save v(xota.o2p) v(xota.t2) @n.xota.xm6p.nsg13_lv_nmos[vdss]
+save v(xota.o2p) v(xota.t2) @n.xreplica6.nsg13_lv_nmos[vdss]
 run
 .include hold_settle.inc
 
 * ------------------------------------------------------------------------------
 * Stage-2 pair headroom at the held operating point
 * ------------------------------------------------------------------------------
-* Vds over Vdsat of xm6p; below zero the pair leaves saturation and the gain
-* falls, as it did at ss_hot on the first cut.
-let m6_vdsat = @n.xota.xm6p.nsg13_lv_nmos[vdss]
+* Vds over Vdsat of xm6p, read from its replica. Below zero the pair leaves
+* saturation and the gain falls, as it did at ss_hot on the first cut.
+let m6_vdsat = @n.xreplica6.nsg13_lv_nmos[vdss]
 if length(m6_vdsat) <> 1
-  echo "openloop: no Vdsat of xm6p"
+  echo "openloop: no Vdsat of the xm6p replica"
   quit 1
 end
 let m6_margin_mv = 1000 * (v(xota.o2p) - v(xota.t2) - m6_vdsat)
