@@ -244,10 +244,13 @@ def mos_block(devices, kind, width, length, gates, strips):
             centre = x + strip.center().x
             canvas.box("Metal1", centre - STRAP // 2, y + width - 100, centre + STRAP // 2, y + width + 350)
             terminals.append(Terminal(net, centre, y + width + 150, True))
+
+        # Short gates widen only 0.3 um below the channel, clear of Gat.d and Cnt.f
         pad = max(length, 300)
         for net, gate in zip(gates, poly):
             centre = x + gate.center().x
-            canvas.box("GatPoly", centre - pad // 2, y - 620, centre + pad // 2, y)
+            canvas.box("GatPoly", centre - length // 2, y - 300, centre + length // 2, y)
+            canvas.box("GatPoly", centre - pad // 2, y - 620, centre + pad // 2, y - 300)
             canvas.box("Cont", centre - 80, y - 550, centre + 80, y - 390)
             canvas.box("Metal1", centre - 150, y - 670, centre + 150, y - 270)
             terminals.append(Terminal(net, centre, y - 470, False))
@@ -302,6 +305,8 @@ def resistor(device):
         raise ValueError(f"{device.name} is a {device.model}, not an rppd")
     if device.nodes[2] != "vss":
         raise ValueError(f"{device.name}: body {device.nodes[2]}, but the drawn rppd sits on the substrate (vss)")
+    if device.values.get("b", 0):
+        raise ValueError(f"{device.name}: bent resistors are not drawn")
     length, width = to_nm(device.values["l"]), to_nm(device.values["w"])
 
     def draw(canvas, x, y):
@@ -407,6 +412,8 @@ class CellDrawing:
         x = 600
         for device in devices:
             width, length = to_nm(device.values["w"]), to_nm(device.values["l"])
+            if width < 4500:
+                raise ValueError(f"{device.name}: {width / 1000:g} um is too narrow for the plate tab beside the top-plate strap")
             plus, minus = device.nodes[:2]
             canvas.place(canvas.pcell("cmim", {"w": microns(width), "l": microns(length)}), x, base)
 
