@@ -5,7 +5,6 @@
 
 import argparse
 import dataclasses
-import math
 import os
 import re
 import sys
@@ -186,8 +185,7 @@ class Terminal:
 
 @dataclasses.dataclass
 class Block:
-    devices: list
-    top: int = 0
+    top: int
     nets_up: list = dataclasses.field(default_factory=list)
     nets_down: list = dataclasses.field(default_factory=list)
     draw: object = None
@@ -228,7 +226,7 @@ def mos_kind(device):
     return kind
 
 
-def mos_block(devices, kind, width, length, gates, strips):
+def mos_block(kind, width, length, gates, strips):
     fingers = len(gates)
 
     def draw(canvas, x, y):
@@ -256,7 +254,7 @@ def mos_block(devices, kind, width, length, gates, strips):
             terminals.append(Terminal(net, centre, y - 470, False))
         return terminals
 
-    return Block(devices, top=width + 350, nets_up=list(strips), nets_down=list(gates), draw=draw)
+    return Block(top=width + 350, nets_up=list(strips), nets_down=list(gates), draw=draw)
 
 
 def single(device):
@@ -264,7 +262,7 @@ def single(device):
     drain, gate, source = device.nodes[:3]
     fingers = int(device.values.get("ng", 1))
     strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
-    return kind, mos_block([device], kind, finger_width(device, fingers), to_nm(device.values["l"]), [gate] * fingers, strips)
+    return kind, mos_block(kind, finger_width(device, fingers), to_nm(device.values["l"]), [gate] * fingers, strips)
 
 
 def shared_source(devices, order, dummies=False, exact=False):
@@ -279,16 +277,19 @@ def shared_source(devices, order, dummies=False, exact=False):
     (kind,), (source,), (length,), (count,) = kinds, sources, lengths, fingers
 
     # Split fingers to pair them up
-    # An odd finger count cannot share drains in pairs, and a common centroid
-    # along one row needs an even number of pairs, so fingers are split while
-    # they stay 0.3 um or wider.
-    while count % 2 or (exact and count % 4):
+    # An odd finger count cannot share drains in pairs, so it is split in two.
+    # An exact common centroid along one row also needs an even number of
+    # pairs, so those fingers are split again where they stay wide enough.
+    if count % 2:
         finger_width(devices[0], count * 2)
+        count *= 2
+    if exact and count % 4 and to_nm(devices[0].values["w"]) % (count * 20) == 0 \
+            and to_nm(devices[0].values["w"]) // (count * 2) >= 300:
         count *= 2
     width = finger_width(devices[0], count)
     units = [(devices[index].nodes[1], devices[index].nodes[0]) for index in order(len(devices), count // 2)]
     gates, strips = finger_plan(units, source, source if dummies else None)
-    return kind, mos_block(devices, kind, width, length, gates, strips)
+    return kind, mos_block(kind, width, length, gates, strips)
 
 
 def centroid(device_count, pairs):
@@ -319,7 +320,7 @@ def resistor(device):
         return [Terminal(device.nodes[0], x + top.center().x, y + top.center().y, True),
                 Terminal(device.nodes[1], x + bottom.center().x, y + bottom.center().y, False)]
 
-    return "r", Block([device], top=length + 430, nets_up=[device.nodes[0]], nets_down=[device.nodes[1]], draw=draw)
+    return "r", Block(top=length + 430, nets_up=[device.nodes[0]], nets_down=[device.nodes[1]], draw=draw)
 
 
 # ------------------------------------------------------------------------------
