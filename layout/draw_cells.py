@@ -334,7 +334,6 @@ class CellDrawing:
         self.stubs = []         # (net, x, y_from, y_to) on Metal4
         self.placed = set()
         self.y = 0
-        self.right = 0
 
     def device(self, name):
         if name not in self.subcircuit.devices:
@@ -376,8 +375,6 @@ class CellDrawing:
             if kind == "p":
                 top = base + max(block.top for block in blocks) + 400
                 canvas.box("NWell", left - 400, base + TAP_TOP - TAP_HEIGHT - 400, right + 400, top)
-            self.right = max(self.right, right)
-        self.right = max(self.right, width)
 
         # Straps to the channels
         down_tracks = {net: base + DOWN_CHANNEL - index * TRACK_PITCH for index, net in enumerate(down_nets)}
@@ -396,7 +393,7 @@ class CellDrawing:
         for tracks, up in ((down_tracks, False), (up_tracks, True)):
             for net, track_y in tracks.items():
                 xs = [terminal.x for terminal in terminals if terminal.net == net and terminal.up == up]
-                self.tracks.append((net, track_y, min(xs)))
+                self.tracks.append((net, track_y, max(xs)))
         self.y = up_first + (len(up_nets) - 1) * TRACK_PITCH + TRACK // 2 + ROW_GAP
 
     # Capacitor rows
@@ -437,9 +434,8 @@ class CellDrawing:
                     canvas.square("Via4", via_x, via_y, VIA)
             self.stub(plus, island, base - 3300, tracks[plus])
             x += width + 1200 + CAP_GAP
-        self.right = max(self.right, x - CAP_GAP)
         for net, track_y in tracks.items():
-            self.tracks.append((net, track_y, min(stub_x for stub_net, stub_x, _, _ in self.stubs if stub_net == net)))
+            self.tracks.append((net, track_y, max(stub_x for stub_net, stub_x, _, _ in self.stubs if stub_net == net)))
         self.y = base + max(to_nm(device.values["l"]) for device in devices) + 600 + ROW_GAP
 
     def stub(self, net, x, y_from, y_to):
@@ -454,17 +450,17 @@ class CellDrawing:
         if missing:
             raise ValueError(f"{self.subcircuit.name}: devices not placed: {', '.join(missing)}")
         nets = list(dict.fromkeys([port for port in self.subcircuit.ports] + [net for net, _, _ in self.tracks]))
-        first = self.right + 1500
+        first = -TAP_OVERHANG - 1500
         for index, net in enumerate(nets):
             ys = [track_y for track_net, track_y, _ in self.tracks if track_net == net]
             if not ys:
                 raise ValueError(f"{self.subcircuit.name}: port {net} reaches no device")
-            trunk_x = first + index * TRUNK_PITCH
+            trunk_x = first - index * TRUNK_PITCH
             bottom = min(ys) - 200
             canvas.box("Metal4", trunk_x - TRACK // 2, bottom, trunk_x + TRACK // 2, max(max(ys) + 200, bottom + 1000))
-            for track_net, track_y, x_min in self.tracks:
+            for track_net, track_y, x_far in self.tracks:
                 if track_net == net:
-                    canvas.box("Metal3", x_min - 200, track_y - TRACK // 2, trunk_x + 200, track_y + TRACK // 2)
+                    canvas.box("Metal3", trunk_x - 200, track_y - TRACK // 2, x_far + 200, track_y + TRACK // 2)
                     canvas.square("Via3", trunk_x, track_y, VIA)
             if net in self.subcircuit.ports:
                 canvas.text("Metal4.text", net, trunk_x, max(ys))
