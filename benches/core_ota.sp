@@ -12,7 +12,9 @@ vdda vdda 0 {vdd}
 * Tail and input references
 * ------------------------------------------------------------------------------
 * Diodes of the bias block's sizes, each fed the bias block's 20 uA, set the
-* tails and the input common mode as the bias block would.
+* tails and the input common mode as the bias block would. The fixed 20 uA does
+* not rise with temperature as the constant-gm current does, so the crossing at
+* ss_hot is lower here than in the IP.
 ibias1 vdda nb1 20u
 xd1 nb1 nb1 0 0 sg13_lv_nmos w={bias_nb1_w} l={bias_nb1_l} ng={bias_nb1_ng}
 ibias2 vdda nb2 20u
