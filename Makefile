@@ -8,7 +8,8 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 REBUILT := build/rebuilt
 
-.PHONY: all tables sizes logic rebuilt hold test pytest signoff crossings settle-worst clean
+.PHONY: all tables sizes logic rebuilt layout rules plot hold test pytest signoff crossings \
+        settle-worst clean
 
 all: logic sizes
 
@@ -31,6 +32,18 @@ rebuilt:
 	$(PYTHON) rtl/build_logic.py --output $(REBUILT)/sh_ctrl.spice
 
 # ------------------------------------------------------------------------------
+# Layout of the OTA core (build/gds, never committed)
+# ------------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/draw_cells.py
+
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/sh_ota.gds build/gds/sh_cmfb.gds build/gds/sh_bias.gds
+
+plot: layout
+	klayout -zz -r layout/plot_core.py
+
+# ------------------------------------------------------------------------------
 # Main job: eight levels sampled and held at the typical corner
 # ------------------------------------------------------------------------------
 hold:
@@ -39,12 +52,12 @@ hold:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: pytest signoff
+test: pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rebuilt
+signoff: rebuilt layout
 	@for config in $(CONFIGS); do \
 	  echo "== $$config"; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
