@@ -385,3 +385,69 @@ budget needs about 3.3 mW for the OTA, over its 2.0 mW budget in the design revi
 noise and power budgets of the plan conflict at these settling and gain targets, on the model.
 Until a design meets both, ``design/ota_sizes.spice`` holds the hand-tuned sizes, and the test
 that the searched design meets its noise limit is an expected failure.
+
+10 Layout
+=========
+
+The cells sh_ota, sh_cmfb and sh_bias are drawn by ``layout/draw_cells.py`` from their own netlists
+and the sizes file, so a resize needs only ``make layout``. Figures in this section come from
+``signoff run signoff/core.toml -j 2`` (all four corners, extracted) and from ``signoff sim`` on
+the whole-IP benches with the extracted cells, on the sizes of run C.
+
+10.1 Dummies counted as devices
+-------------------------------
+
+The first drawing tied the gates of the dummy fingers to vss and their sources and drains to the
+tail. LVS counted them as devices, because only a device whose drain, gate and source share one net
+is dropped as shorted. Each dummy's gate now goes to its own source net (t1, t2 or vdda), and all
+three cells match.
+
+10.2 Short Metal4 trunks
+------------------------
+
+A net with a single track got a Metal4 trunk 0.4 um long, under the Metal4 minimum area (M4.d,
+0.144 um2), in all three cells. Every trunk is now at least 1 um long.
+
+10.3 Short gates
+----------------
+
+With gates under 0.3 um long, the widened gate-contact poly beside the channel broke Gat.d and
+Cnt.f (seen with l = 0.13 um in a copy with other sizes). The contact poly now widens only 0.3 um
+below the channel.
+
+10.4 Stage-2 Vdsat under extraction
+-----------------------------------
+
+The open-loop bench read the Vdsat of xm6p from the device itself. The extracted OTA numbers its
+devices afresh, so the probe failed and the bench gave no figure, the DC gain included. A device
+of the same size now follows xm6p's gate, drain and source through unity followers and gives the
+Vdsat. On the schematic it agrees with the device to 0 uV at tt.
+
+10.5 Common modes in the OTA-alone bench
+----------------------------------------
+
+The first OTA-alone bench held both common modes with rhigh dividers, which put o1 one load Vsg
+below vdda (0.39 V at ss_cold instead of about 0.63 V under the stage-1 loop). That starved the
+stage-2 tail and gave a 16 deg phase margin. Five-transistor amplifiers of kit devices now hold o1
+0.1 V under vcmi and the outputs at vdd/2, and the margin is 64.1 to 67.5 deg over the four
+corners, in line with the hold loop.
+
+10.6 Phases in the CMFB-alone bench
+-----------------------------------
+
+The first CMFB-alone bench let cp1 and cp2 overlap for most of a period, which tied ctl to the bias
+level. With 1 ns of non-overlap the settled ctl lies 3.7 to 8.5 mV from its ideal level on the
+extraction. The schematic gives 3.3 mV at tt and 10.36 mV at ff_cold, over the 10 mV of the row,
+so the share switches' charge leaves little margin at ff_cold.
+
+10.7 Wiring capacitance
+-----------------------
+
+The first drawing had 597 fF of wiring in the OTA, with o2p at 124 fF against a 10 fF estimate,
+and the loop phase margin at tt fell from 64.7 deg (schematic) to 61.3 deg. A wider pitch (tracks
+1.0 um, trunks 1.4 um) brought the wiring to 443 fF, and trunks on the left, so that each track
+ends at its last terminal, to 356 fF. The loop margin is then 63.2 deg at tt and 63.0 deg at
+ff_cold, and the test-mode loop margin 47.8 deg at ss_cold (49.5 deg on the schematic).
+
+The routing is not mirror-symmetric. The halves differ by 2 to 4 fF on o1, o2 and the outputs,
+and o2p couples 22.4 fF to o2n, mostly through the interleaved stage-3 gate straps.
