@@ -47,6 +47,12 @@ xdut vdda vddd 0 inp inn outp outn vcm ck1 ck2 tm0 tm1 rst_n atp atn atb sutor_s
 * ------------------------------------------------------------------------------
 * Start-up state
 * ------------------------------------------------------------------------------
-* The common-mode loops take about 0.6 us to charge from zero, so the loop nodes
-* start near their settled levels; the circuit settles from there by itself.
+* Every bench starts inside a hold phase with reset asserted. The OTA inputs and
+* the control gates then have no DC path, so they are held at levels near their
+* settled ones for the operating point and released at the start of the run.
+* The common-mode loops would otherwise take about 0.6 us to charge from zero.
 .ic v(xdut.ctl1)=0.57 v(xdut.ctl2)=0.53 v(xdut.xp)=0.65 v(xdut.xn)=0.65
+
+* The ck2 gating latch is opaque while ck2 is high, so its state is set to the
+* enable that reset gives it.
+.nodeset v(xdut.xctrl.xgate_ck2.int_gate)={vddd} v(xdut.xctrl.xgate_ck2.net1)=0

@@ -31,9 +31,9 @@ rinn inn_src inn 50
 * Clocks, reset and test pins
 * ------------------------------------------------------------------------------
 * The dc values set the static hold state (ck2 high, reset asserted) for .op,
-* .ac and .noise; the transient uses the waveforms.
-vck1 ck1_src 0 dc 0 pulse(0 {vddd} 0.5n 0.125n 0.125n 48.75n 100n)
-vck2 ck2_src 0 dc {vddd} pulse(0 {vddd} 50.5n 0.125n 0.125n 48.75n 100n)
+* .ac and .noise. The waveforms start in the same state, as in clocks.inc.
+vck1 ck1_src 0 dc 0 pulse(0 {vddd} 100.5n 0.125n 0.125n 48.75n 100n)
+vck2 ck2_src 0 dc {vddd} pulse({vddd} 0 99.375n 0.125n 0.125n 51n 100n)
 rck1 ck1_src ck1 100
 rck2 ck2_src ck2 100
 vrst rst_src 0 dc 0 pwl(0 0 150n 0 150.125n {vddd})
@@ -111,3 +111,7 @@ rbeside2n outn ctl2_amp 1e9 noisy=0
 * The loop nodes start near their settled levels, as in the whole-circuit benches.
 * Without this the first operating point does not converge at ss_cold.
 .ic v(ctl1)=0.57 v(ctl2)=0.53 v(xp)=0.65 v(xn)=0.65
+
+* The ck2 gating latch is opaque while ck2 is high, so its state is set to the
+* enable that reset gives it.
+.nodeset v(xctrl.xgate_ck2.int_gate)={vddd} v(xctrl.xgate_ck2.net1)=0

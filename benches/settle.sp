@@ -7,14 +7,14 @@ Sutor settle: 0.05 % settling of a 1 V held step, up and down
 * ------------------------------------------------------------------------------
 * Clocks with two extended holds
 * ------------------------------------------------------------------------------
+* The run starts inside a hold phase that lasts until 99.5 ns, as in clocks.inc.
 * The sixth and seventh holds last over 400 ns, so that each step's final value
 * is read 400 ns after its hold starts.
-vck1 ck1_src 0 pwl(0 0 0.5n 0 0.625n {vddd} 49.375n {vddd} 49.5n 0 100.5n 0
-+ 100.625n {vddd} 149.375n {vddd} 149.5n 0 200.5n 0 200.625n {vddd} 249.375n {vddd}
-+ 249.5n 0 300.5n 0 300.625n {vddd} 349.375n {vddd} 349.5n 0 400.5n 0 400.625n {vddd}
-+ 449.375n {vddd} 449.5n 0 500.5n 0 500.625n {vddd} 549.375n {vddd} 549.5n 0
-+ 1001.625n 0 1001.75n {vddd} 1050.5n {vddd} 1050.625n 0)
-vck2 ck2_src 0 pwl(0 0 50.5n 0 50.625n {vddd} 99.375n {vddd} 99.5n 0 150.5n 0
+vck1 ck1_src 0 pwl(0 0 100.5n 0 100.625n {vddd} 149.375n {vddd} 149.5n 0 200.5n 0
++ 200.625n {vddd} 249.375n {vddd} 249.5n 0 300.5n 0 300.625n {vddd} 349.375n {vddd}
++ 349.5n 0 400.5n 0 400.625n {vddd} 449.375n {vddd} 449.5n 0 500.5n 0 500.625n {vddd}
++ 549.375n {vddd} 549.5n 0 1001.625n 0 1001.75n {vddd} 1050.5n {vddd} 1050.625n 0)
+vck2 ck2_src 0 pwl(0 {vddd} 99.375n {vddd} 99.5n 0 150.5n 0
 + 150.625n {vddd} 199.375n {vddd} 199.5n 0 250.5n 0 250.625n {vddd} 299.375n {vddd}
 + 299.5n 0 350.5n 0 350.625n {vddd} 399.375n {vddd} 399.5n 0 450.5n 0 450.625n {vddd}
 + 499.375n {vddd} 499.5n 0 550.5n 0 550.625n {vddd} 1000.5n {vddd} 1000.625n 0
@@ -44,8 +44,8 @@ run
 let vdiff = v(outp) - v(outn)
 meas tran supply find v(vddd) at=10n
 let half = supply / 2
-meas tran edge_up when v(ck2)=half rise=6
-meas tran edge_down when v(ck2)=half rise=7
+meas tran edge_up when v(ck2)=half rise=5
+meas tran edge_down when v(ck2)=half rise=6
 let up_end = edge_up + 400n
 let down_end = edge_down + 400n
 meas tran final_up find vdiff at=$&up_end
