@@ -1,16 +1,9 @@
 Sutor startup: bias start-up from zero supply and zero node voltages
 * ==============================================================================
-* startup.sp          Bias start-up under a supply ramp, clocks running
+* startup.sp          Bias start-up under a supply ramp, whole circuit
 * ==============================================================================
-* The analog blocks are joined as in sutor_sh, and ideal sources of the bench
-* drive the switch gates with the phases of normal operation, scaled by the
-* ramping logic supply. With the logic's cells in the deck a 20 us run takes
-* over ten CPU-minutes, and the bias block has no input from the logic.
-.include ../ip/sh_bias.spice
-.include ../ip/sh_ota.spice
-.include ../ip/sh_cmfb.spice
-.include ../ip/sh_flip.spice
-.include ../ip/sh_testmux.spice
+.include ../ip/sutor_sh.spice
+.include sg13g2_stdcell.spice
 
 .param vdd=1.2 vddd=1.2 ramp_us=1
 
@@ -27,26 +20,16 @@ rinp inp_src inp 50
 rinn inn_src inn 50
 
 * ------------------------------------------------------------------------------
-* Switch phases of normal operation
+* Clocks, test pins and reset
 * ------------------------------------------------------------------------------
-vck1_shape ck1_shape 0 pulse(0 1 0.7n 0.125n 0.125n 48.75n 100n)
-vck2_shape ck2_shape 0 pulse(0 1 50.7n 0.125n 0.125n 48.75n 100n)
-bph1 ph1 0 v = v(vddd) * v(ck1_shape)
-bph1b ph1b 0 v = v(vddd) * (1 - v(ck1_shape))
-bph1e ph1e 0 v = v(vddd) * v(ck1_shape)
-bph1eb ph1eb 0 v = v(vddd) * (1 - v(ck1_shape))
-bph2 ph2 0 v = v(vddd) * v(ck2_shape)
-bph2b ph2b 0 v = v(vddd) * (1 - v(ck2_shape))
-bcp1 cp1 0 v = v(vddd) * v(ck1_shape)
-bcp1b cp1b 0 v = v(vddd) * (1 - v(ck1_shape))
-bcp2 cp2 0 v = v(vddd) * v(ck2_shape)
-bcp2b cp2b 0 v = v(vddd) * (1 - v(ck2_shape))
-vtmu tmu 0 0
-btmub tmub 0 v = v(vddd)
-vtmo tmo 0 0
-btmob tmob 0 v = v(vddd)
-vtmb tmb 0 0
-btmbb tmbb 0 v = v(vddd)
+* The clocks are held low, because the bias takes nothing from the logic and a
+* clocked 20 us run of the whole circuit takes over ten CPU-minutes. Reset stays
+* asserted, as a power-on reset would hold it.
+rck1 0 ck1 100
+rck2 0 ck2 100
+rtm0 0 tm0 100
+rtm1 0 tm1 100
+rrst 0 rst_n 100
 
 * ------------------------------------------------------------------------------
 * Loads and tester
@@ -61,15 +44,9 @@ vatb atb_src 0 pwl(0 0 {ramp_us*1u} 0.6)
 ratb atb_src atb 100
 
 * ------------------------------------------------------------------------------
-* Blocks as in sutor_sh
+* Device under test
 * ------------------------------------------------------------------------------
-xbias vdda 0 nb1 nb2 pcm ncm vcmi ibt sh_bias
-xota  vdda 0 xp xn outp outn o1p o1n ctl1 ctl2 nb1 nb2 sh_ota
-xcmfb1 vdda 0 o1p o1n vcmi pcm ctl1 cp1 cp1b cp2 cp2b sh_cmfb
-xcmfb2 vdda 0 outp outn cmref ncm ctl2 cp1 cp1b cp2 cp2b sh_cmfb
-xflip inp inn xp xn outp outn vcmi ph1 ph1b ph1e ph1eb ph2 ph2b vdda 0 sh_flip
-xmux  outp outn xp xn atp atn ibt atb vcm vcmi cmref tmu tmub tmo tmob tmb tmbb vdda 0
-+     sh_testmux
+xdut vdda vddd 0 inp inn outp outn vcm ck1 ck2 tm0 tm1 rst_n atp atn atb sutor_sh
 
 * ------------------------------------------------------------------------------
 * Reference current probe
@@ -77,14 +54,17 @@ xmux  outp outn xp xn atp atn ibt atb vcm vcmi cmref tmu tmub tmo tmob tmb tmbb 
 * The core current flows through xrb alone. A copy of that resistor, driven by
 * the same voltage outside the block, carries the same current at every corner
 * and temperature without a probe inside the block.
-bsense sense 0 v = v(xbias.sr)
+bsense sense 0 v = v(xdut.xbias.sr)
 vsense sense sense_r 0
 xsense sense_r 0 0 rppd w=1u l=31u b=0
 
-* The run stops at 20 us, where the final current is read. A final current
-* below half of the 20 uA stated in sh_bias means the core did not start, and
-* the figure is then left unprinted.
-.tran 0.2n 20u 0 2n uic
+* ------------------------------------------------------------------------------
+* Run and start-up time
+* ------------------------------------------------------------------------------
+* Every node starts at 0 V (uic). The run stops at 20 us, where the final current
+* is read. A final current below half of the 20 uA stated in sh_bias means the
+* core did not start, and the figure is then left unprinted.
+.tran 1n 20u 0 5n uic
 .control
 save i(vsense)
 run
