@@ -26,22 +26,26 @@ rinp inp_src inp 50
 rinn inn_src inn 50
 
 * ------------------------------------------------------------------------------
-* Gates in mode 11
+* Gates, hold phase then mode 11
 * ------------------------------------------------------------------------------
-* The dc values of the refresh phases close the refresh switches for the
-* operating point, so no capacitor plate of the loops floats.
+* The run starts in the hold phase of normal mode, where only the OTA inputs and
+* the control gates float, so its operating point converges. Started in mode 11,
+* with the unity-gain loop and both common-mode loops to solve at once, it fell
+* back to a transient operating point. S3 opens at 1 ns and the test switches
+* close at 1.5 ns. The dc values of the refresh phases close the refresh
+* switches for the operating point, so no capacitor plate of the loops floats.
 vph1   ph1   0 0
 vph1b  ph1b  0 {vddd}
 vph1e  ph1e  0 0
 vph1eb ph1eb 0 {vddd}
-vph2   ph2   0 0
-vph2b  ph2b  0 {vddd}
-vtmu   tmu   0 {vddd}
-vtmub  tmub  0 0
-vtmo   tmo   0 {vddd}
-vtmob  tmob  0 0
-vtmb   tmb   0 {vddd}
-vtmbb  tmbb  0 0
+vph2   ph2   0 pwl(0 {vddd} 1n {vddd} 1.125n 0)
+vph2b  ph2b  0 pwl(0 0 1n 0 1.125n {vddd})
+vtmu   tmu   0 pwl(0 0 1.5n 0 1.625n {vddd})
+vtmub  tmub  0 pwl(0 {vddd} 1.5n {vddd} 1.625n 0)
+vtmo   tmo   0 pwl(0 0 1.5n 0 1.625n {vddd})
+vtmob  tmob  0 pwl(0 {vddd} 1.5n {vddd} 1.625n 0)
+vtmb   tmb   0 pwl(0 0 1.5n 0 1.625n {vddd})
+vtmbb  tmbb  0 pwl(0 {vddd} 1.5n {vddd} 1.625n 0)
 vcp1   cp1   0 dc 0 pulse(0 {vddd} 0.7n 0.125n 0.125n 48.75n 100n)
 vcp1b  cp1b  0 dc {vddd} pulse({vddd} 0 0.7n 0.125n 0.125n 48.75n 100n)
 vcp2   cp2   0 dc {vddd} pulse(0 {vddd} 50.7n 0.125n 0.125n 48.75n 100n)
@@ -104,13 +108,12 @@ rbeside2n outn ctl2_amp 1e15 noisy=0
 * ------------------------------------------------------------------------------
 * Start state
 * ------------------------------------------------------------------------------
-.ic v(ctl1)=0.57 v(ctl2)=0.53 v(xp)=0.65 v(xn)=0.65 v(outp)=0.65 v(outn)=0.65
-+   v(atp)=0.65 v(atn)=0.65
+.ic v(ctl1)=0.57 v(ctl2)=0.53 v(xp)=0.65 v(xn)=0.65 v(atp)=0.65 v(atn)=0.65
 
 .tran 0.1n 1000n 0 1n
 .control
 save i(vatb) i(vsense) v(o1p) v(o1n) v(outp) v(outn) v(ctl1_amp) v(ctl2_amp)
-save v(xp) v(xn) v(xp_amp) v(xn_amp) i(vbreakp) i(vbreakn)
+save v(xp) v(xn) v(xp_amp) v(xn_amp) i(vbreakp) i(vbreakn) v(ph1b)
 run
 
 * ------------------------------------------------------------------------------
@@ -140,6 +143,17 @@ set o1_settled = "$&o1_target"
 set out_settled = "$&out_target"
 set hold1 = "$&hold1_level"
 set hold2 = "$&hold2_level"
+
+* Mode 11 and the holds for the operating points
+meas tran vddd_level find v(ph1b) at=10n
+alter vph2 dc = 0
+alter vph2b dc = $&vddd_level
+alter vtmu dc = $&vddd_level
+alter vtmub dc = 0
+alter vtmo dc = $&vddd_level
+alter vtmob dc = 0
+alter vtmb dc = $&vddd_level
+alter vtmbb dc = 0
 alter rhold1 = 1e9
 alter rhold2 = 1e9
 alter rbeside1p = 1e9
