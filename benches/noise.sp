@@ -60,8 +60,10 @@ set leakage_level = "$&leakage_sq"
 * 1 Gohm holds their white current would rise as 1/f^2 to the 1 kHz start of the
 * integral, as if the plates were never cleared, and their leakage is already
 * counted over one hold. The device totals carry a trailing space in their
-* names, which the quotes keep. The save list of the transient would leave
-* .noise with nothing to write.
+* names, which the quotes keep. For a conducting device with flicker noise the
+* total exceeds the root sum of its generators, but for these off switches the
+* two agree within 0.2 %. The save list of the transient would leave .noise
+* with nothing to write.
 save all
 noise v(outp,outn) vbreakp dec 20 1k 10g 1
 let off_switch_sq = 0
