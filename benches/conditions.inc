@@ -47,11 +47,22 @@ xdut vdda vddd 0 inp inn outp outn vcm ck1 ck2 tm0 tm1 rst_n atp atn atb sutor_s
 * ------------------------------------------------------------------------------
 * Start-up state
 * ------------------------------------------------------------------------------
-* Every bench starts inside a hold phase with reset asserted. The OTA inputs and
-* the control gates then have no DC path, so they are held at levels near their
-* settled ones for the operating point and released at the start of the run.
-* The common-mode loops would otherwise take about 0.6 us to charge from zero.
-.ic v(xdut.ctl1)=0.57 v(xdut.ctl2)=0.53 v(xdut.xp)=0.65 v(xdut.xn)=0.65
+* Every bench starts inside a hold phase with reset asserted. The top plates and
+* the control gates then have no DC path, so for the operating point they are
+* joined to the levels that the circuit itself sets: vcmi for the top plates, as
+* S2 left them, and the steady state of each switched-capacitor loop (sensed
+* common mode minus reference plus bias) for the control gates. The switches
+* open at 0.2 ns and stay open. Fixed levels held by .ic instead railed the
+* outputs at the operating point, and the output common mode was still 30 mV
+* short of its final level after 1.5 us at ss_cold.
+.model start_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
+vstart start 0 pwl(0 1 0.2n 1 0.3n 0)
+bstart1 start1 0 v = (v(xdut.o1p) + v(xdut.o1n)) / 2 - v(xdut.vcmi) + v(xdut.pcm)
+bstart2 start2 0 v = (v(outp) + v(outn)) / 2 - v(xdut.cmref) + v(xdut.ncm)
+sstart1 start1 xdut.ctl1 start 0 start_switch
+sstart2 start2 xdut.ctl2 start 0 start_switch
+sstartp xdut.vcmi xdut.xp start 0 start_switch
+sstartn xdut.vcmi xdut.xn start 0 start_switch
 
 * The ck2 gating latch is opaque while ck2 is high, so its state is set to the
 * enable that reset gives it.

@@ -108,9 +108,18 @@ rbeside2n outn ctl2_amp 1e9 noisy=0
 * ------------------------------------------------------------------------------
 * Start state
 * ------------------------------------------------------------------------------
-* The loop nodes start near their settled levels, as in the whole-circuit benches.
-* Without this the first operating point does not converge at ss_cold.
-.ic v(ctl1)=0.57 v(ctl2)=0.53 v(xp)=0.65 v(xn)=0.65
+* As in the whole-circuit benches, the top plates and the control gates are
+* joined for the operating point to vcmi and to the steady state of each
+* switched-capacitor loop, and released at 0.2 ns. The operating points after
+* the transient keep these switches open.
+.model start_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
+vstart start 0 pwl(0 1 0.2n 1 0.3n 0)
+bstart1 start1 0 v = (v(o1p) + v(o1n)) / 2 - v(vcmi) + v(pcm)
+bstart2 start2 0 v = (v(outp) + v(outn)) / 2 - v(cmref) + v(ncm)
+sstart1 start1 ctl1 start 0 start_switch
+sstart2 start2 ctl2 start 0 start_switch
+sstartp vcmi xp start 0 start_switch
+sstartn vcmi xn start 0 start_switch
 
 * The ck2 gating latch is opaque while ck2 is high, so its state is set to the
 * enable that reset gives it.

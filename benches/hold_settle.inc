@@ -6,6 +6,11 @@
 * switches' leakage moves the held nodes, so the hold levels are corrected from
 * the common-mode errors of eight trial operating points. Levels pass between plots
 * as shell variables, because each analysis starts a new plot.
+
+* Start switches open for every operating point
+alter vstart dc = 0
+
+* Settled levels
 meas tran xp_settled find v(xp_amp) at=598.5n
 meas tran xn_settled find v(xn_amp) at=598.5n
 meas tran outp_settled find v(outp) at=598.5n
