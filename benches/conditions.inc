@@ -47,14 +47,12 @@ xdut vdda vddd 0 inp inn outp outn vcm ck1 ck2 tm0 tm1 rst_n atp atn atb sutor_s
 * ------------------------------------------------------------------------------
 * Start-up state
 * ------------------------------------------------------------------------------
-* Every bench starts inside a hold phase with reset asserted. The top plates and
-* the control gates then have no DC path, so for the operating point they are
-* joined to the levels that the circuit itself sets: vcmi for the top plates, as
-* S2 left them, and the steady state of each switched-capacitor loop (sensed
-* common mode minus reference plus bias) for the control gates. The switches
-* open at 0.2 ns and stay open. Fixed levels held by .ic instead railed the
-* outputs at the operating point, and the output common mode was still 30 mV
-* short of its final level after 1.5 us at ss_cold.
+* Every bench starts inside a hold phase with reset asserted, where the top
+* plates and the control gates have no DC path. For the operating point they are
+* joined to the levels that the circuit sets itself (vcmi for the top plates, the
+* steady state of each switched-capacitor loop for the control gates), and the
+* switches open at 0.2 ns. Fixed levels held by .ic railed the outputs, which
+* were still 30 mV short of their final common mode after 1.5 us at ss_cold.
 .model start_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
 vstart start 0 pwl(0 1 0.2n 1 0.3n 0)
 bstart1 start1 0 v = (v(xdut.o1p) + v(xdut.o1n)) / 2 - v(xdut.vcmi) + v(xdut.pcm)

@@ -56,18 +56,21 @@ set leakage_level = "$&leakage_sq"
 * ------------------------------------------------------------------------------
 * Hold-phase output noise
 * ------------------------------------------------------------------------------
-* The off switches on the plates are left out of this sum. Through the bench's
-* 1 Gohm holds their white current would rise as 1/f^2 to the 1 kHz start of the
-* integral, as if the plates were never cleared, and their leakage is already
-* counted over one hold. The device totals carry a trailing space in their
-* names, which the quotes keep. For a conducting device with flicker noise the
-* total exceeds the root sum of its generators, but for these off switches the
-* two agree within 0.2 %. The save list of the transient would leave .noise
-* with nothing to write.
+* .noise writes nothing under the transient's save list.
 save all
 noise v(outp,outn) vbreakp dec 20 1k 10g 1
+
+* The off switches on the plates are left out of this sum. Through the bench's
+* 1 Gohm holds their white current rises as 1/f^2 down to 1 kHz, as if S2 never
+* cleared the plates, and their leakage is counted over one hold above.
+* ngspice's device totals carry a trailing space in their names. For a device
+* with flicker noise they exceed the root sum of the device's generators, but
+* for these off switches the two agree within 0.2 %.
 let off_switch_sq = 0
-foreach device n.xflip.xs2pn.nsg13_lv_nmos n.xflip.xs2pp.nsg13_lv_pmos n.xflip.xs2nn.nsg13_lv_nmos n.xflip.xs2np.nsg13_lv_pmos n.xmux.xu1n.nsg13_lv_nmos n.xmux.xu1p.nsg13_lv_pmos n.xmux.xu2n.nsg13_lv_nmos n.xmux.xu2p.nsg13_lv_pmos
+foreach device n.xflip.xs2pn.nsg13_lv_nmos n.xflip.xs2pp.nsg13_lv_pmos n.xflip.xs2nn.nsg13_lv_nmos n.xflip.xs2np.nsg13_lv_pmos
+  let off_switch_sq = off_switch_sq + "onoise_total_$device " ^ 2
+end
+foreach device n.xmux.xu1n.nsg13_lv_nmos n.xmux.xu1p.nsg13_lv_pmos n.xmux.xu2n.nsg13_lv_nmos n.xmux.xu2p.nsg13_lv_pmos
   let off_switch_sq = off_switch_sq + "onoise_total_$device " ^ 2
 end
 let hold_sq = onoise_total ^ 2 - off_switch_sq

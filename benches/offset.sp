@@ -41,9 +41,8 @@ rbeside2n outn xdut.ctl2 1e15 noisy=0
 * ------------------------------------------------------------------------------
 * Start state
 * ------------------------------------------------------------------------------
-* The pads start near the levels of mode 01, so their 20 pF need not charge
-* through the 1 Mohm loads. The bottom plates float once mode 01 opens every
-* flip-around switch.
+* The pads start near the level of mode 01, so that the routes need not charge
+* their 20 pF from 0 V once the mode starts.
 .ic v(atp)=0.63 v(atn)=0.63
 
 .tran 0.1n 1500n 0 1n
