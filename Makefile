@@ -2,16 +2,17 @@
 # Makefile            Sutor build, checks and sign-off
 # ==============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-JOBS    ?= $(shell nproc)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-REBUILT := build/rebuilt
+PYTHON         ?= python3
+SIGNOFF        ?= signoff
+JOBS           ?= $(shell nproc)
+SEARCH_WORKERS ?= 3
+CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+REBUILT        := build/rebuilt
 
-.PHONY: all tables sizes logic rebuilt layout rules plot hold test pytest signoff crossings \
-        settle-worst clean
+.PHONY: all tables search sizes logic rebuilt layout rules plot hold test pytest signoff \
+        crossings settle-worst clean
 
-all: logic sizes
+all: logic
 
 # ------------------------------------------------------------------------------
 # Generated sources
@@ -19,8 +20,17 @@ all: logic sizes
 tables:
 	$(PYTHON) design/tables.py
 
+# The search takes about half an hour and runs outside CI; it records its point in
+# design/ota_point.txt, from which `make sizes` writes the sizes in seconds.
+search:
+	$(PYTHON) design/size_ota.py --search --workers $(SEARCH_WORKERS)
+
+# The netlists keep the hand-tuned sizes of design/ota_sizes.spice, because the
+# design of the recorded point misses rows that those sizes meet. Its sizes are
+# written to the build folder for comparison.
 sizes:
-	$(PYTHON) design/size_ota.py --workers $(JOBS)
+	@mkdir -p build/sizes
+	$(PYTHON) design/size_ota.py --output build/sizes/ota_sizes.spice
 
 logic:
 	$(PYTHON) rtl/build_logic.py

@@ -34,7 +34,8 @@ def scale(lib):
 
 # a design point inside the search bounds; its sizes go through the same
 # rounding, writing and reading as the output of `make sizes`
-POINT = size_ota.Choice(1.5, 0.7, 3.5, -1.5, 8e8, 14.0, 9.0, 11.0, 8.0, 0.3, 0.5, 0.2, 0.5, 0.05, 3.0)
+POINT = size_ota.Choice(1.5, 0.7, 3.5, -1.5, 6e8, 10.0, 7.0, 12.0, 9.0, 0.5, 0.5, 0.3, 0.5, 0.025, 4.0,
+                        1.0)
 
 
 @pytest.fixture(scope="module")
@@ -205,8 +206,7 @@ def test_sized_design_returns_the_chosen_poles(lib, scale, chosen):
 
 def test_unrounded_design_returns_the_chosen_poles(lib, scale, chosen):
     _, (alpha, zeta, z1, z2, wn), _ = chosen
-    choice = size_ota.Choice(alpha, zeta, z1, z2, wn, 14.0, 9.0, 11.0, 8.0, 0.3, 0.5, 0.2, 0.5,
-                             0.05, 3.0)
+    choice = replace(POINT, alpha=alpha, zeta=zeta, z1=z1, z2=z2, wn=wn)
     sizes = size_ota.design(lib, choice, scale)
     model = size_ota.corner_model(lib, sizes, size_ota.DESIGN_CORNER, scale).amplifier
     assert np.allclose(model.poles(), np.sort_complex(nmc.standard_poles(alpha, zeta, wn)),
@@ -248,7 +248,8 @@ def test_stage1_level_follows_the_load_bias_density(lib, scale, chosen):
     sizes, _, _ = chosen
     i5 = 100e-6 * scale["tt"]
     # a bias diode at the loads' density puts o1 at vcmi, a wider one below it
-    matched = replace(sizes, pcm=replace(sizes.m3, w_um=sizes.m3.w_um * size_ota.I_REF * 2 / i5
+    total = size_ota.loads(sizes)
+    matched = replace(sizes, pcm=replace(total, w_um=total.w_um * size_ota.I_REF * 2 / i5
                                          * scale["tt"]))
     level = size_ota.common_modes(lib, matched, "tt", scale, i5, 300e-6)
     assert level["o1"] == pytest.approx(level["vcmi"], abs=1e-9)
@@ -269,14 +270,76 @@ def test_noise_violating_point_is_rejected(lib, scale):
     assert margins[size_ota.CONSTRAINT_NAMES.index("noise")] > 0
 
 
-@pytest.mark.xfail(strict=False, reason="ota_sizes.spice holds hand sizes: the search lands no "
-                   "design that meets every limit of the model (signoff/pending, "
-                   "'design script search')")
-def test_searched_design_meets_its_noise_limit():
-    sizes, _ = size_ota.read_sizes(size_ota.SIZES_FILE)
+@pytest.fixture(scope="module")
+def searched(tmp_path_factory):
+    path = tmp_path_factory.mktemp("searched") / "ota_sizes.spice"
+    assert size_ota.main(["--output", str(path)]) == 0
+    return path
+
+
+@pytest.mark.xfail(strict=True, reason="the recorded point is the search's least violation: 282 uV "
+                   "on the model against 235 (signoff/pending, design-script-search)")
+def test_searched_design_meets_its_noise_limit(searched):
+    sizes, _ = size_ota.read_sizes(searched)
     lib = devices.Library()
     fig = size_ota.figures(lib, sizes, size_ota.bias_scale(lib))
     assert fig["noise"] <= size_ota.NOISE_MAX
+
+
+# ------------------------------------------------------------------------------
+# Recorded point and the committed sizes
+# ------------------------------------------------------------------------------
+@pytest.mark.xfail(strict=True, reason="the netlists keep the hand-tuned sizes, because the recorded "
+                   "point's design misses rows that they meet (signoff/pending, design-script-search)")
+def test_sizes_rebuilt_from_the_recorded_point_equal_the_committed_file(searched):
+    assert searched.read_text() == size_ota.SIZES_FILE.read_text()
+
+
+def test_recorded_point_names_its_status():
+    _, status = size_ota.read_point(size_ota.POINT_FILE)
+    assert status.startswith("feasible") or status.startswith("least violation")
+
+
+def test_point_file_round_trip(tmp_path):
+    path = tmp_path / "point.txt"
+    size_ota.write_point(path, POINT, ["noise"])
+    choice, status = size_ota.read_point(path)
+    assert choice == POINT
+    assert status == "least violation; misses noise"
+
+
+@pytest.mark.parametrize("change, message", [("alpha      = ", "cannot read|not a number"),
+                                             ("zeta", "cannot read")])
+def test_garbled_point_file_fails(tmp_path, change, message):
+    path = tmp_path / "point.txt"
+    size_ota.write_point(path, POINT, [])
+    text = path.read_text()
+    if change == "zeta":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("zeta"))
+        message = "no value for zeta"
+    else:
+        text = text.replace(change, change + "x")
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        size_ota.read_point(path)
+    with pytest.raises(ValueError, match="no such file"):
+        size_ota.read_point(tmp_path / "missing.txt")
+
+
+def test_ncm_diode_is_one_sink_finger(searched):
+    sizes, _ = size_ota.read_sizes(searched)
+    assert sizes.ncm.ng == 1
+    assert sizes.ncm.l_um == sizes.m10.l_um
+    assert sizes.ncm.w_um * sizes.m10.ng == pytest.approx(sizes.m10.w_um, abs=1e-9)
+
+
+def test_cmfb_dividers_of_the_model(lib, scale, chosen):
+    _, _, fig = chosen
+    assert fig["k"] >= size_ota.K_MIN
+    # halving the sensing capacitors must pull k under the limit
+    sizes, _, _ = chosen
+    small = replace(sizes, cmfb2_sense=sizes.cmfb2_sense / 2)
+    assert size_ota.figures(lib, small, scale)["k"] < size_ota.K_MIN
 
 
 # ------------------------------------------------------------------------------
@@ -303,8 +366,8 @@ def test_missing_table_fails(tmp_path):
 
 def test_garbled_sizes_file_fails(tmp_path, written):
     text = written.read_text()
-    assert ".param ota_w8       = " in text
-    text = text.replace(".param ota_w8       = ", ".param ota_w8 = 4x")
+    assert ".param ota_w8          = " in text
+    text = text.replace(".param ota_w8          = ", ".param ota_w8 = 4x")
     bad = tmp_path / "ota_sizes.spice"
     bad.write_text(text)
     with pytest.raises(ValueError, match=r"ota_sizes.spice:\d+:"):

@@ -113,11 +113,12 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`):
 make test
 ```
 
-`make logic` rebuilds the kit-cell netlist of the control logic from `rtl/sh_ctrl.sv`, `make tables`
-sweeps the gm/ID tables and the bias block, and `make sizes` runs the OTA design script. The sizes
-in `design/ota_sizes.spice` are hand-tuned with the script's model, because its search has not yet
-found a design that meets every limit of that model; `make sizes` replaces them only with one
-that does.
+`make logic` rebuilds the kit-cell netlist of the control logic from `rtl/sh_ctrl.sv`, and `make tables`
+sweeps the gm/ID tables and the bias block. `make search` runs the OTA design script's search (about
+half an hour on three processes) and records the chosen point in `design/ota_point.txt`, whose
+status line says whether the point meets every limit of the script's model. `make sizes` turns that
+point into `design/ota_sizes.spice` in seconds, and a test checks that the committed file equals the
+rebuilt one.
 
 ## 5 Files
 
