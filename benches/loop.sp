@@ -8,9 +8,22 @@ Sutor loop: phase margins of the hold-phase loops
 .control
 save v(xp_amp) v(xn_amp) v(xp) v(xn) v(outp) v(outn) v(o1p) v(o1n)
 save v(ctl1_amp) v(ctl2_amp) v(ctl1) v(ctl2) v(xota.t1)
-save i(vbreakp) i(vbreakn) i(vbreak1) i(vbreak2)
+save i(vbreakp) i(vbreakn) i(vbreak1) i(vbreak2) v(vcm) v(vcmi)
 run
+meas tran vcm_settled find v(vcm) at=598.5n
+meas tran vcmi_settled find v(vcmi) at=598.5n
+set vcm_level = "$&vcm_settled"
+set vcmi_level = "$&vcmi_settled"
 .include hold_settle.inc
+
+* ------------------------------------------------------------------------------
+* Common-mode levels
+* ------------------------------------------------------------------------------
+* Each loop rests where its sensed level meets its reference, vcmi for the first
+* stage and vcm for the outputs. The first stage sits below vcmi by design.
+let o1_cm_error_mv = 1000 * ($o1_target - $vcmi_level)
+let out_cm_error_mv = 1000 * abs($out_target - $vcm_level)
+print o1_cm_error_mv out_cm_error_mv
 
 * ------------------------------------------------------------------------------
 * Differential loop

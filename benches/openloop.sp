@@ -19,7 +19,7 @@ xreplica6 replica_d replica_g replica_s 0 sg13_lv_nmos w={ota_w6} l={ota_l6} ng=
 .control
 save v(xp_amp) v(xn_amp) v(outp) v(outn) v(o1p) v(o1n)
 save v(ctl1_amp) v(ctl2_amp) v(xota.t1)
-save v(xota.o2p) v(xota.t2) @n.xreplica6.nsg13_lv_nmos[vdss]
+save v(xota.o2p) v(xota.o2n) v(xota.t2) @n.xreplica6.nsg13_lv_nmos[vdss]
 run
 .include hold_settle.inc
 
@@ -49,6 +49,14 @@ let gain = (v(outp) - v(outn)) / (v(xp_amp) - v(xn_amp))
 let magnitude = db(gain)
 meas ac gain_db find magnitude at=10
 meas ac gain_1k_db find magnitude at=1k
+
+* Each stage inverts, so its gain is taken between the halves that it drives
+let stage1 = db((v(o1n) - v(o1p)) / (v(xp_amp) - v(xn_amp)))
+let stage2 = db((v(xota.o2p) - v(xota.o2n)) / (v(o1n) - v(o1p)))
+let stage3 = db((v(outn) - v(outp)) / (v(xota.o2p) - v(xota.o2n)))
+meas ac stage1_db find stage1 at=10
+meas ac stage2_db find stage2 at=10
+meas ac stage3_db find stage3 at=10
 let output_cm = (v(outp) + v(outn)) / 2
 .endc
 .end
