@@ -232,6 +232,68 @@ SFDR and power benches. The offset read comes from a 1 us transient in mode 01 a
 from a 1 us transient in mode 11, each averaged over the last 100 ns, and the whole-circuit benches
 measure after their start-up samples. The cause of the fallback has not been traced yet.
 
+7.9 Operating points without the transient fallback
+--------------------------------------------------
+
+With both clocks low at t = 0 the bottom plates, the top plates and every capacitor of the
+common-mode loops floated, and the ck2 gating latch of the logic had no defined state, so ngspice
+reached most operating points only by its transient fallback. The clocks now start inside a hold
+phase (ck2 high until 99.5 ns, first ck1 edge at 100.5 ns, every later edge unchanged), reset is
+asserted at t = 0, and a ``.nodeset`` gives the gating latch the enable that reset sets. For the
+operating point the top plates are joined to vcmi and each control gate to its loop's steady state
+(sensed common mode less reference plus bias), and released at 0.2 ns. The test-mode bench starts
+in the hold phase of normal mode and enters mode 11 at 1.5 ns, because started in mode 11 its
+operating point failed with any fixed levels. No log of the eleven benches at the four corners
+contains the fallback (sim).
+
+Fixed levels held by ``.ic`` (ctl2 at 0.53 V) had railed the outputs at 0 V in the operating point
+at ss_cold, and the output loop was still about 30 mV short of its final common mode after 1.5 us.
+Settling at ss_cold was 31.40 ns with the former start, 29.93 ns with the hold-phase start and
+fixed levels, and 27.14 ns with the steady-state start, at which the common mode stays within 6 mV
+of its final 0.518 V from the first sample (sim). At ss_hot the held error rose from 0.50 to
+0.70 mV and the gain from the open-loop bench fell from 66.0 to 64.3 dB, because the outputs now
+rest at their settled common mode (0.52 V against vcm 0.54 V).
+
+7.10 Noise estimate in parts
+----------------------------
+
+The noise bench prints three parts and their root sum. The sampled part is 2kT/Cs, the charge
+that each sampling capacitor keeps when S2 opens, with Cs read from the capacitor instances at the
+run's corner and temperature (1.0002, 1.0999 and 0.9006 pF at typ, wcs and bcs). The terminal
+noise of a capacitor copy, used before, took in its 55 mohm series resistor up to 1 THz. The hold
+part is the ``.noise`` of the hold configuration, differential at the outputs, from 1 kHz to
+10 GHz: the OTA, S3 and the common-mode loops. The off switches on the top plates (S2 and the
+unity-gain switches) are left out of that sum, because through the bench's 1 Gohm holds their
+leakage current rises as 1/f^2 down to 1 kHz, as if the plates were never cleared (134 uV at tt,
+125 C). S2 clears the plates every period, so their shot noise is counted over one hold instead,
+q I T / Cs^2 per plate, with I the sum of the switches' terminal-current magnitudes on that plate
+and T = 49 ns from the opening of S2 to the sample (4.2 uV at tt). The input pair's gate-current
+shot noise stays in the hold part, where it adds under 1 uV.
+
+For a PSP device with flicker noise, ngspice's integrated total of one device is larger than the
+root sum of its generators (600 against 556 uV in a trial). The bench takes that total only for
+the off switches, where the two agree within 0.2 %.
+
+7.11 Offset and start-up benches on the top level
+-------------------------------------------------
+
+The offset bench drives the IP through its pins and logic: tm = 01 through 100 ohm, reset
+released at 50 ns, mode 01 from 500.5 ns. The pads' read follows the output common mode, which
+moves from vcm to vcmi in mode 01 at the pace of the output loop. At ss_cold the read error of one
+sample was 0.37 mV at 1 us, 0.17 mV at 1.4 us and 0.13 mV at 2 us, while the OTA's own input
+difference in mode 01 stayed within 10 uV of the internal offset, so the error lies in the pad
+routes. The read is averaged over 1.4 to 1.5 us. The internal offset comes from operating points
+in the hold phase of normal mode, with the outputs at vcm. From a saturated output the first
+Newton step overshot to the other rail, so each step is limited to 0.2 mV. One sample takes 60
+to 74 s of CPU at ss_cold, against 4 s with bench sources for the logic.
+
+A read error of 9 uV at ff_cold was refused by the sign-off as a figure that seems to lack its
+unit's prefix, so the offset bench lists read_error_mv as printed as it is.
+
+The start-up bench runs the whole IP with its logic, with clocks, test pins and reset held low
+through 100 ohm, in 30 s of CPU a corner. The start-up times match those with bench sources for
+the logic: 0.80 us at tt and 0.84 us at ss_cold (sim).
+
 8 Unmet rows
 ============
 
@@ -271,9 +333,16 @@ Attempt 5, attempt 4 with the stage-1 loads and their bias diode at 1 um: 394 uV
 422 uV at ff_cold (run B). The offset read error at ss_hot rose to 0.498 mV, with 5 of 20
 samples over the 0.3 mV of the offset row, so these sizes were not kept.
 
-At a fixed pole shape the OTA noise falls only as the square root of its power, and the script's
-search finds no design that meets the noise budget within the OTA power budget (section 9.4).
-The noise row stays on the pending list with 441 uV.
+Attempt 6, the design script's search under the revised budget (section 9.5). Its
+least-violation point gives 282 uV on the model at 1.97 mW for the OTA, and 369 uVrms at ff_cold
+and 342 uVrms at tt (sim, both at 125 C, noise bench before the changes of section 7.9). The
+same sizes break the operating point at ss_cold and leave the loop 56.4 deg of phase margin at tt
+on the schematic (section 9.5), so they were not kept.
+
+With the noise parts counted apart (section 7.9) the present sizes give 381 uVrms at tt,
+360 uVrms at ss_hot and ss_cold and 405 uVrms at ff_cold (sim, 125 C). The OTA's own hold-phase
+part is 366 to 390 uV of that, so the OTA alone is over the whole row. The noise row stays on the
+pending list.
 
 8.2 DC gain at ss_hot
 ---------------------
@@ -301,7 +370,16 @@ and the noise deck's operating-point check at ff_cold read 269 mV (sim), so thes
 kept either. In both attempts the output common-mode loop misbehaved at some corner once the
 sinks were at 1 um, and the cause has not been traced.
 
-The row stays on the pending list with 65.7 dB at ss_hot (run C).
+Attempt 6, the design script's search (section 9.5): 63.8 dB at ss_hot (sim, open-loop bench),
+from stage gains of 20.7, 20.9 and 22.2 dB, with 70.6 dB at tt and 75.5 dB at ff_cold. The search
+chose 0.5 um input and stage-2 pairs and 0.2 to 0.3 um loads, stage-3 devices and sinks, because
+short devices keep the sensing capacitors small, and at 125 C their output conductance sets the
+gain. These sizes were not kept (section 9.5).
+
+On the present sizes the settled start of the benches (section 7.9) puts the outputs at their
+settled common mode instead of a level still climbing from the rail, and the open-loop bench gives
+64.3 dB at ss_hot with the stage-2 pair 38 mV over its Vdsat (sim). The row stays on the pending
+list.
 
 8.3 Power against the plan's budget
 -----------------------------------
@@ -385,6 +463,39 @@ budget needs about 3.3 mW for the OTA, over its 2.0 mW budget in the design revi
 noise and power budgets of the plan conflict at these settling and gain targets, on the model.
 Until a design meets both, ``design/ota_sizes.spice`` holds the hand-tuned sizes, and the test
 that the searched design meets its noise limit is an expected failure.
+
+9.5 Search under the revised budget
+-----------------------------------
+
+The search now uses scipy's own constraint handling in differential evolution (fixed seed, least
+OTA power as the objective) under an OTA budget of 3.0 mW and 3.4 mW for the whole IP at tt. Its
+constraints hold every stage-1 and stage-2 device, tails included, 50 mV above Vdsat at every
+corner, 72 dB of gain at every corner (76 dB at tt), settling within 30 ns, an input-pair area of
+at least 7.5 um2 a device (from run C's 3.82 mV of offset sigma at 2 um2), a divider k of at least
+0.72 in both common-mode loops on the model, and the output common mode within 7 mV of vdd/2. The
+noise terms carry the stage-1 loads and the four common-mode-sensing loads of stage 2, and C1, C2
+and the load include the sensing capacitors. The chosen point is written to
+``design/ota_point.txt`` with a status line, and ``make sizes`` turns it into sizes in seconds.
+
+With the whole stage-1 load on ctl1, C1 grew with the sensing capacitor that k asks for, and the
+sizes grew without converging, so a quarter of each load sits on ctl1 and the rest on pcm in the
+searched design. Half of the random trial points near the optimum still raise an error (no fixed
+point, or a gm/ID outside the tables), which starves the search, and the search ranks points from
+20 placement passes, which do not fully converge. Two runs from a warm start (250 and 220
+generations, population 10, three processes) did not improve on the start point once it was
+evaluated with the full 60 passes.
+
+No point met every limit of the model. The recorded point is the least violation (alpha 2.26,
+zeta 0.644, z1 10.5, z2 -3.4, omega_n 7.0e8 rad/s), and it misses settling, noise, both gain
+limits, the phase margin at ff_cold, the stage-3 Vdsat, the output level and the pair area on the
+model. In simulation its sizes gave (sim, schematic) 70.6 / 63.8 / 75.5 dB of gain at tt, ss_hot
+and ff_cold, 56.4 and 55.5 deg of phase margin at tt and ff_cold, 33.9 ns of settling at tt,
+2.26 mW and k of 0.79 to 0.83, and at ss_cold the open-loop, loop and settle benches found no
+operating point (timestep too small). With the 1.5 deg that the drawn OTA costs (section 10.7),
+the phase-margin row would be missed, and settling and gain would fall at tt. The netlists
+therefore keep the hand-tuned sizes, ``make sizes`` writes the point's sizes to the build folder,
+and the two tests of the searched design (its noise limit, and sizes equal to the committed file)
+are expected failures.
 
 10 Layout
 =========
