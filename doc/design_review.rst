@@ -124,3 +124,98 @@ same form.
        row stage2_headroom keeps the case: the open-loop bench prints the stage-2 pair's Vds over
        its Vdsat, 79.7 mV at ss_hot and 293 mV at tt (sim, the sizes of run C, eight trial
        operating points).
+
+3 Findings of the first cut's review
+====================================
+
+The first whole circuit was reviewed on the schematic at four corners, and each finding below was
+fixed in the plan. The table gives the failing case, its severity, the fix as built, and the test
+or run that covers it with its result. Run D is ``.ci/run`` on a clean clone at commit f1f50b4,
+whose ``signoff run signoff/sutor.toml -j 8`` simulated sh_ota, sh_cmfb and sh_bias from their
+extracted layout and the flip network, the test multiplexer and the logic from their netlists, at
+all four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 22 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result so far
+   * - C1
+     - The OTA's own hold noise is over the whole budget: at tt and 125 C the OTA devices give
+       about 364 uV, with the stage-1 loads above the input pair and a starved second stage.
+     - blocks noise
+     - Power budget raised to 3.0 mW for the OTA and 3.4 mW for the IP. The design script's noise
+       terms carry the loads' factors, and its search runs under the new budget. The search found
+       no feasible point, and the design of its least-violation point was not kept (design notes,
+       section 9.5), so the OTA keeps the sizes of run C.
+     - Noise row with its parts printed: run D gives 384 uV at tt, 364 uV at ss_hot and ss_cold,
+       409 uV at ff_cold (limit 300). Missed and listed. The script's test that the searched
+       design meets its noise limit is an expected failure (282 uV on the model against 235).
+   * - C2
+     - The noise estimate adds the off switches' leakage as a stationary 1/f^2 spectrum through
+       the holds, and reads kT/C at the capacitor's terminal with its series resistor.
+     - costs noise margin
+     - kT/C from the sampling capacitor's charge at the run's corner and temperature; the off
+       switches' leakage shot noise counted over one hold and printed apart; their stationary part
+       left out of the ``.noise`` sum.
+     - Noise bench prints sampled_uvrms, hold_uvrms, leakage_uvrms and the part left out (sim:
+       104.8, 365.9, 4.2 and 133.9 uV at tt, 125 C). Done.
+   * - C3
+     - DC gain falls at ss_hot because stage 2 and both tails lose headroom.
+     - blocks dc_gain
+     - The search holds every stage-1 and stage-2 device 50 mV over Vdsat at every corner. Its
+       design was not kept, so the present sizes still have the stage-2 pair 57 mV over Vdsat at
+       ss_hot, and the tails are not held to the 50 mV.
+     - Open-loop bench prints each stage's gain and the stage-2 pair's margin (project row
+       stage2_headroom, at least 0): run D gives 65.0 dB at ss_hot and 57.1 mV of margin. Missed
+       and listed; a margin of each stage-1 and stage-2 device is listed as not built, because the
+       extracted OTA has no device names to probe.
+   * - C4
+     - The output common-mode loop is a weak divider (k = 0.46), and the outputs rest 21 to 57 mV
+       below vcm.
+     - blocks dc_gain, costs swing and SFDR margin
+     - Sensing capacitors sized for k of at least 0.7 and the ncm diode as one sink finger, in the
+       searched design. Not built on the present sizes. The benches now start from each loop's
+       steady state (design notes, section 7.9), which took most of the apparent error away.
+     - Loop bench prints each loop's common-mode error: 5.3 mV at tt (sim). k and the 10 mV row
+       are listed as not built.
+   * - C5
+     - Most whole-circuit benches reach their operating point only by ngspice's transient
+       fallback.
+     - costs trust in every whole-circuit figure
+     - Every bench starts inside a hold phase, with the gating latch set by ``.nodeset`` and the
+       floating plates and control gates joined to their steady state for the operating point.
+     - Run D's sign-off log has no note of the fallback, and no bench log of the eleven benches at
+       the four corners contains it (sim). Done.
+   * - C6
+     - The offset and start-up benches stand ideal sources in for the logic.
+     - costs the offset_read and startup rows their meaning
+     - Both benches run the top level with its logic: mode 01 through the tm pins from reset, and
+       start-up with clocks, tm pins and reset held static.
+     - Run D: offset read error worst 0.238 mV at ss_hot (limit 0.3, 20 samples a corner);
+       start-up 0.78 to 0.91 us. Met. The test-mode bench still drives the switch gates from bench
+       sources in mode 11 and is listed.
+   * - C7
+     - The open OTA drifts in track, and the worst-offset settle run is missing.
+     - costs settling margin at ss_cold
+     - ``make settle-worst`` runs the settle bench at the fixed-seed sample with the largest offset
+       at each corner.
+     - See the design notes, section 11, for the recorded run.
+   * - C8
+     - CI installs into the system Python, and ``make test`` does not rebuild the generated files.
+     - costs reproducibility
+     - A virtual environment under build/ from ``requirements.txt``; ``make rebuilt`` builds the
+       logic netlist again, and a [[rebuilt]] entry holds the committed ``ip/sh_ctrl.spice`` equal
+       to it.
+     - Run D: pytest 88 passed and 2 expected failures, rebuilt 1 of 1 passed. The OTA sizes are
+       hand-tuned, so they have no [[rebuilt]] entry, which is listed.
+   * - C9
+     - The design script's search had no feasible region and no pull toward one.
+     - blocks the sized-by-script requirement
+     - scipy's constraint handling in differential evolution with a fixed seed, the recorded point
+       in ``design/ota_point.txt``, and ``make sizes`` from that point in seconds.
+     - The search still lands no feasible point (design notes, section 9.5). Listed.
