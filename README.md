@@ -8,7 +8,8 @@ unity gain and routes its outputs and a bias-current copy to tester pads. The ci
 1.2 V (1.08 to 1.32 V) over -40 to 125 C, and settles a 1 V differential step to 0.05 % within the
 40 ns hold phase.
 
-This is a first cut on the schematic. Nothing is drawn yet, and the sign-off ends SIGNOFF OPEN with
+The OTA, the common-mode loop and the bias block are drawn and signed off extracted. The flip
+network, the test multiplexer and the logic are not drawn yet. The sign-off ends SIGNOFF OPEN with
 the open items of `signoff/pending`.
 
 ## 1 Block diagram
@@ -61,37 +62,44 @@ The test pins select one of four modes.
 
 ## 3 Results
 
-The figures below come from the schematic (every analog block as transistors, estimated wire loads,
-no layout). They were made by the sign-off run `signoff run signoff/sutor.toml -j 7` on commit
-778a96a, called run C in the design notes. The noise figures are estimates at 125 C from `.noise`,
-because ngspice has no periodic noise analysis.
+The figures below come from run D, `.ci/run` on a clean clone at commit f1f50b4, whose
+`signoff run signoff/sutor.toml -j 8` simulated sh_ota, sh_cmfb and sh_bias from their extracted
+layout (capacitance only) and the flip network, the test multiplexer and the logic from their
+netlists with estimated wire loads. Every figure is a transistor-level simulation, and none comes
+from the model. The noise figures are estimates at 125 C from `.noise`, because ngspice has no
+periodic noise analysis.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| held error (mV) | <= 1.0 | 0.119 | 0.430 | 0.098 | 0.068 | met |
-| settling, 0.05 % (ns) | <= 40 | 17.2 | 19.3 | 31.4 | 17.3 | met; stretch 30 missed at ss_cold |
-| phase margin (deg) | >= 55 | 64.7 | 66.1 | 67.1 | 64.5 | met |
-| common-mode phase margin (deg) | >= 45 | 94.6 | 90.6 | 91.3 | 98.1 | met |
-| start-up (us) | <= 10 | 0.80 | 0.91 | 0.84 | 0.79 | met |
-| DC gain (dB) | >= 70 | 73.5 | 65.7 | 75.7 | 77.7 | missed at ss_hot |
-| SFDR (dB) | >= 60 | 86.6 | 76.5 | 66.3 | 100.6 | met |
-| noise at 125 C (uVrms) | <= 300 | 406 | 377 | 377 | 441 | missed |
-| power (mW) | <= 3.6 | 2.61 | | | | met |
-| offset read error, worst of 20 (mV) | <= 0.3 | 0.068 | 0.181 | 0.092 | 0.029 | met |
-| offset sigma, 20 samples (mV) | stretch <= 2 | 3.82 | | | | stretch missed |
+| held error (mV) | <= 1.0 | 0.126 | 0.687 | 0.107 | 0.078 | met |
+| settling, 0.05 % (ns) | <= 40 | 20.6 | 20.7 | 27.8 | 18.3 | met; stretch 30 met |
+| phase margin (deg) | >= 55 | 62.9 | 64.5 | 63.6 | 61.1 | met |
+| common-mode phase margin (deg) | >= 45 | 91.6 | 91.9 | 92.7 | 90.7 | met |
+| start-up (us) | <= 10 | 0.80 | 0.91 | 0.84 | 0.78 | met |
+| DC gain (dB) | >= 70 | 73.5 | 65.0 | 75.4 | 77.5 | missed at ss_hot |
+| SFDR (dB) | >= 60 | 86.7 | 76.6 | 66.3 | 100.2 | met |
+| noise at 125 C (uVrms) | <= 300 | 384 | 364 | 364 | 409 | missed |
+| power (mW) | <= 3.6 | 2.57 | | | | met |
+| offset read error, worst of 20 (mV) | <= 0.3 | 0.044 | 0.238 | 0.161 | 0.017 | met |
+| offset sigma, 20 samples (mV) | stretch <= 2 | 2.01 | | | | stretch missed |
 | switch S1 Ron (ohm) | <= 150 | 124 | 228 | 554 | 67 | missed at ss_hot, ss_cold |
 | switch S2 Ron at vcmi (ohm) | <= 2000 | 525 | 727 | 1576 | 313 | met |
 | switch S3 Ron (ohm) | <= 450 | 219 | 408 | 968 | 118 | missed at ss_cold |
-| test-mode loop phase margin (deg) | >= 45 | 58.8 | 61.4 | 49.5 | 56.5 | met |
-| bias read error at atb (%) | <= 5 | 0.16 | 1.14 | 1.29 | 1.59 | met |
-| stage-2 pair Vds over Vdsat (mV) | >= 0 | 293 | 79.7 | 274 | 469 | met |
-| held point against transient, loop and open-loop benches (mV) | <= 5 | 0.13 | 0.91 | 0.15 | 0.03 | met |
-| held point against transient, noise bench at 125 C (mV) | <= 5 | 1.32 | 0.91 | 0.91 | 1.74 | met |
+| test-mode loop phase margin (deg) | >= 45 | 57.2 | 60.8 | 47.8 | 55.0 | met |
+| bias read error at atb (%) | <= 5 | 0.16 | 1.14 | 1.28 | 1.59 | met |
+| stage-2 pair Vds over Vdsat (mV) | >= 0 | 312 | 57.1 | 265 | 535 | met |
+| held point against transient, loop bench (mV) | <= 5 | 0.24 | 0.70 | 0.04 | 0.40 | met |
+| held point against transient, noise bench at 125 C (mV) | <= 5 | 1.25 | 0.70 | 0.70 | 2.51 | met |
 
-The last three rows were added after run C, with eight trial operating points in the AC and
-noise benches instead of four. Their figures come from `signoff sim signoff/sutor.toml openloop`
-and `signoff sim signoff/sutor.toml noise loop`, each with `--corner tt,ss_hot,ss_cold,ff_cold`,
-on the same circuit.
+The drawn cells were signed off by `signoff run signoff/core.toml -j 3` on the same clone, with
+zero DRC errors and an LVS match on each, ending SIGNOFF PASS. The table gives their areas and the rows of each block
+alone, extracted.
+
+| cell | area (um2) | block row | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| sh_ota | 11661 | phase margin in unity gain (deg), >= 55 | 65.7 | 67.5 | 65.6 | 64.1 |
+| sh_cmfb | 3733 | settled control level error (mV), <= 10 | 4.70 | 3.79 | 3.75 | 8.54 |
+| sh_bias | 9914 | start-up (us), <= 10 | 0.80 | 0.91 | 0.84 | 0.78 |
 
 The model's settling agreement and the logic's bench, reset test and routed timing are not measured
 yet, because the real-number model, the logic bench and the OpenROAD flow are not built.
@@ -117,8 +125,15 @@ make test
 sweeps the gm/ID tables and the bias block. `make search` runs the OTA design script's search (about
 half an hour on three processes) and records the chosen point in `design/ota_point.txt`, whose
 status line says whether the point meets every limit of the script's model. `make sizes` turns that
-point into `design/ota_sizes.spice` in seconds, and a test checks that the committed file equals the
-rebuilt one.
+point into sizes in `build/sizes/` in seconds. The netlists still take the hand-tuned sizes of
+`design/ota_sizes.spice`, because the design of the recorded point misses rows that those sizes
+meet (design notes, section 9.5).
+
+`make layout` draws the OTA, the common-mode loop and the bias block into `build/gds/`, `make rules`
+checks LU.b and the wide-metal spacing on them, and `make plot` renders `doc/plots/core_layout.png`.
+Two runs are recorded outside CI: `make crossings` (each block's shortest bench at the corner
+crossings of `benches/crossings.toml`) and `make settle-worst` (settling at the fixed-seed sample
+with the largest offset).
 
 ## 5 Files
 
@@ -126,8 +141,9 @@ rebuilt one.
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the top level |
 | `rtl/` | control logic and its Yosys build |
-| `design/` | OTA design script, gm/ID tables and the sizes file |
-| `benches/` | ngspice benches and the SFDR post-processing |
+| `design/` | OTA design script, gm/ID tables, the recorded point and the sizes file |
+| `layout/` | drawing script of the core cells, the rule check and the layout picture |
+| `benches/` | ngspice benches, the SFDR post-processing and the recorded-run configurations |
 | `signoff/` | sign-off configuration, locked limits and open items |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and plots |
 | `tests/` | pytest tests and their cases |
