@@ -37,9 +37,10 @@ logic:
 
 # The committed generated files, built again from source for the sign-off's
 # comparison ([[rebuilt]] in signoff/sutor.toml)
-rebuilt:
+rebuilt: layout
 	@mkdir -p $(REBUILT)
 	$(PYTHON) rtl/build_logic.py --output $(REBUILT)/sh_ctrl.spice
+	PLOT_OUTPUT=$(REBUILT)/core_layout.png klayout -zz -r layout/plot_core.py
 
 # ------------------------------------------------------------------------------
 # Layout of the OTA core (build/gds, never committed)

@@ -14,7 +14,7 @@ ROOT = Path(os.getcwd())
 CELLS = ["sh_bias", "sh_ota", "sh_cmfb"]
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 COMBINED = ROOT / "build" / "gds" / "core_plot.gds"
-PICTURE = ROOT / "doc" / "plots" / "core_layout.png"
+PICTURE = ROOT / os.environ.get("PLOT_OUTPUT", "doc/plots/core_layout.png")
 GAP = 10.0              # um between cells
 WIDTH, HEIGHT = 1400, 700
 
