@@ -14,6 +14,7 @@
 .include sg13g2_stdcell.spice
 
 .param vdd=1.2 vddd=1.2
+.param tm0_level=0 tm1_level=0 reset_ns=150
 
 * ------------------------------------------------------------------------------
 * Supplies, common mode, inputs
@@ -36,10 +37,12 @@ vck1 ck1_src 0 dc 0 pulse(0 {vddd} 100.5n 0.125n 0.125n 48.75n 100n)
 vck2 ck2_src 0 dc {vddd} pulse({vddd} 0 99.375n 0.125n 0.125n 51n 100n)
 rck1 ck1_src ck1 100
 rck2 ck2_src ck2 100
-vrst rst_src 0 dc 0 pwl(0 0 150n 0 150.125n {vddd})
+vrst rst_src 0 dc 0 pwl(0 0 {reset_ns*1n} 0 {reset_ns*1n+0.125n} {vddd})
 rrst rst_src rst_n 100
-rtm0 tm0 0 100
-rtm1 tm1 0 100
+vtm0 tm0_src 0 {tm0_level*vddd}
+vtm1 tm1_src 0 {tm1_level*vddd}
+rtm0 tm0_src tm0 100
+rtm1 tm1_src tm1 100
 
 * ------------------------------------------------------------------------------
 * Loads and tester
