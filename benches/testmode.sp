@@ -26,13 +26,14 @@ xsense sense_r 0 0 rppd w=1u l=31u b=0
 * ------------------------------------------------------------------------------
 * The operating points after the transient are taken in a track phase (ck1 high,
 * ck2 low), where the ck1 gating latch and every register's master latch are
-* opaque. In mode 11 with reset released each of these latches holds a high node
-* (net1 of the gate, net4 of each master). The nodesets start the operating point
-* there, but they are released at the first step of gmin stepping, whose 1 mS on
-* every node then erases the latches. A 10 kohm keeper from each high node to
-* vddd, open (1e15 ohm) in the transient, carries the state through the stepping
-* and no current once the latch holds it. In the reset state of the first
-* operating point these latches are transparent or forced by reset.
+* opaque, and are set to mode 11 with reset released (ck1 gate disabled, every
+* register holding 1). The nodesets alone do not hold, because ngspice releases
+* them after the first step of gmin stepping, whose conductance on every node
+* erases the latches. Each latch therefore gets a 1 kohm keeper from its high
+* node to vddd and from its low node to ground, open (1e15 ohm) in the
+* transient. The keepers carry no current once the latch holds its state, which
+* is checked. In the reset state of the first operating point these latches are
+* transparent or forced by reset.
 .nodeset v(xctrl.xgate_ck1.int_gate)=0 v(xctrl.xgate_ck1.net1)={vddd}
 .nodeset v(xctrl.xreg_reset_pipe0.net4)={vddd} v(xctrl.xreg_reset_pipe0.net6)=0
 .nodeset v(xctrl.xreg_reset_sync_n.net4)={vddd} v(xctrl.xreg_reset_sync_n.net6)=0
@@ -42,15 +43,24 @@ xsense sense_r 0 0 rppd w=1u l=31u b=0
 .nodeset v(xctrl.xreg_tm_sync1.net4)={vddd} v(xctrl.xreg_tm_sync1.net6)=0
 .nodeset v(xctrl.xreg_mode0.net4)={vddd} v(xctrl.xreg_mode0.net6)=0
 .nodeset v(xctrl.xreg_mode1.net4)={vddd} v(xctrl.xreg_mode1.net6)=0
-rkeep_gate_ck1     vddd xctrl.xgate_ck1.net1         1e15
-rkeep_reset_pipe0  vddd xctrl.xreg_reset_pipe0.net4  1e15
-rkeep_reset_sync_n vddd xctrl.xreg_reset_sync_n.net4 1e15
-rkeep_tm_meta0     vddd xctrl.xreg_tm_meta0.net4     1e15
-rkeep_tm_meta1     vddd xctrl.xreg_tm_meta1.net4     1e15
-rkeep_tm_sync0     vddd xctrl.xreg_tm_sync0.net4     1e15
-rkeep_tm_sync1     vddd xctrl.xreg_tm_sync1.net4     1e15
-rkeep_mode0        vddd xctrl.xreg_mode0.net4        1e15
-rkeep_mode1        vddd xctrl.xreg_mode1.net4        1e15
+rkeep_gate_ck1_high     vddd xctrl.xgate_ck1.net1            1e15
+rkeep_reset_pipe0_high  vddd xctrl.xreg_reset_pipe0.net4     1e15
+rkeep_reset_sync_n_high vddd xctrl.xreg_reset_sync_n.net4    1e15
+rkeep_tm_meta0_high     vddd xctrl.xreg_tm_meta0.net4        1e15
+rkeep_tm_meta1_high     vddd xctrl.xreg_tm_meta1.net4        1e15
+rkeep_tm_sync0_high     vddd xctrl.xreg_tm_sync0.net4        1e15
+rkeep_tm_sync1_high     vddd xctrl.xreg_tm_sync1.net4        1e15
+rkeep_mode0_high        vddd xctrl.xreg_mode0.net4           1e15
+rkeep_mode1_high        vddd xctrl.xreg_mode1.net4           1e15
+rkeep_gate_ck1_low      0    xctrl.xgate_ck1.int_gate        1e15
+rkeep_reset_pipe0_low   0    xctrl.xreg_reset_pipe0.net6     1e15
+rkeep_reset_sync_n_low  0    xctrl.xreg_reset_sync_n.net6    1e15
+rkeep_tm_meta0_low      0    xctrl.xreg_tm_meta0.net6        1e15
+rkeep_tm_meta1_low      0    xctrl.xreg_tm_meta1.net6        1e15
+rkeep_tm_sync0_low      0    xctrl.xreg_tm_sync0.net6        1e15
+rkeep_tm_sync1_low      0    xctrl.xreg_tm_sync1.net6        1e15
+rkeep_mode0_low         0    xctrl.xreg_mode0.net6           1e15
+rkeep_mode1_low         0    xctrl.xreg_mode1.net6           1e15
 
 * ------------------------------------------------------------------------------
 * Start state
@@ -68,6 +78,11 @@ save v(xctrl.xreg_reset_pipe0.net4) v(xctrl.xreg_reset_sync_n.net4)
 save v(xctrl.xreg_tm_meta0.net4) v(xctrl.xreg_tm_meta1.net4)
 save v(xctrl.xreg_tm_sync0.net4) v(xctrl.xreg_tm_sync1.net4)
 save v(xctrl.xreg_mode0.net4) v(xctrl.xreg_mode1.net4)
+save v(xctrl.xgate_ck1.int_gate) v(xctrl.xreg_reset_pipe0.net6)
+save v(xctrl.xreg_reset_sync_n.net6) v(xctrl.xreg_tm_meta0.net6)
+save v(xctrl.xreg_tm_meta1.net6) v(xctrl.xreg_tm_sync0.net6)
+save v(xctrl.xreg_tm_sync1.net6) v(xctrl.xreg_mode0.net6)
+save v(xctrl.xreg_mode1.net6)
 run
 
 * ------------------------------------------------------------------------------
@@ -115,19 +130,28 @@ alter vck1 dc = $vddd_volts
 alter vck2 dc = 0
 alter vrst dc = $vddd_volts
 alter vstart dc = 0
-alter rkeep_gate_ck1 = 1e4
-alter rkeep_reset_pipe0 = 1e4
-alter rkeep_reset_sync_n = 1e4
-alter rkeep_tm_meta0 = 1e4
-alter rkeep_tm_meta1 = 1e4
-alter rkeep_tm_sync0 = 1e4
-alter rkeep_tm_sync1 = 1e4
-alter rkeep_mode0 = 1e4
-alter rkeep_mode1 = 1e4
+alter rkeep_gate_ck1_high = 1e3
+alter rkeep_reset_pipe0_high = 1e3
+alter rkeep_reset_sync_n_high = 1e3
+alter rkeep_tm_meta0_high = 1e3
+alter rkeep_tm_meta1_high = 1e3
+alter rkeep_tm_sync0_high = 1e3
+alter rkeep_tm_sync1_high = 1e3
+alter rkeep_mode0_high = 1e3
+alter rkeep_mode1_high = 1e3
+alter rkeep_gate_ck1_low = 1e3
+alter rkeep_reset_pipe0_low = 1e3
+alter rkeep_reset_sync_n_low = 1e3
+alter rkeep_tm_meta0_low = 1e3
+alter rkeep_tm_meta1_low = 1e3
+alter rkeep_tm_sync0_low = 1e3
+alter rkeep_tm_sync1_low = 1e3
+alter rkeep_mode0_low = 1e3
+alter rkeep_mode1_low = 1e3
 
 * The off switches' leakage moves the held nodes, so the levels are corrected
 * from the common-mode errors of trial operating points.
-repeat 4
+repeat 8
   alter vhold1 dc = $hold1
   alter vhold2 dc = $hold2
   op
@@ -155,7 +179,7 @@ if logic_tmu < 0.9 | logic_tmo < 0.9 | logic_tmb < 0.9 | logic_ph1 > 0.1 | logic
 end
 
 * Keepers idle at the operating point
-let keeper_drops = vector(9)
+let keeper_drops = vector(18)
 let keeper_drops[0] = v(vddd) - v(xctrl.xgate_ck1.net1)
 let keeper_drops[1] = v(vddd) - v(xctrl.xreg_reset_pipe0.net4)
 let keeper_drops[2] = v(vddd) - v(xctrl.xreg_reset_sync_n.net4)
@@ -165,6 +189,15 @@ let keeper_drops[5] = v(vddd) - v(xctrl.xreg_tm_sync0.net4)
 let keeper_drops[6] = v(vddd) - v(xctrl.xreg_tm_sync1.net4)
 let keeper_drops[7] = v(vddd) - v(xctrl.xreg_mode0.net4)
 let keeper_drops[8] = v(vddd) - v(xctrl.xreg_mode1.net4)
+let keeper_drops[9] = v(xctrl.xgate_ck1.int_gate)
+let keeper_drops[10] = v(xctrl.xreg_reset_pipe0.net6)
+let keeper_drops[11] = v(xctrl.xreg_reset_sync_n.net6)
+let keeper_drops[12] = v(xctrl.xreg_tm_meta0.net6)
+let keeper_drops[13] = v(xctrl.xreg_tm_meta1.net6)
+let keeper_drops[14] = v(xctrl.xreg_tm_sync0.net6)
+let keeper_drops[15] = v(xctrl.xreg_tm_sync1.net6)
+let keeper_drops[16] = v(xctrl.xreg_mode0.net6)
+let keeper_drops[17] = v(xctrl.xreg_mode1.net6)
 let keeper_mv = 1000 * vecmax(abs(keeper_drops))
 print keeper_mv
 if keeper_mv > 10
