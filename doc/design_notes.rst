@@ -294,6 +294,30 @@ The start-up bench runs the whole IP with its logic, with clocks, test pins and 
 through 100 ohm, in 30 s of CPU a corner. The start-up times match those with bench sources for
 the logic: 0.80 us at tt and 0.84 us at ss_cold (sim).
 
+7.12 Test-mode bench through the logic
+--------------------------------------
+
+The test-mode bench enters mode 11 from reset through the tm pins, with the clocks running, and
+sh_ctrl drives every switch gate. Mode 11 starts at 500.5 ns and the bias read is the average from
+1400 to 1500 ns.
+
+The small-signal run needs the logic in its mode-11 state at the operating point. In the hold phase
+the ck2 gating latch would need opposite settings in reset and in mode 11, so the operating point
+is taken in a track phase (ck1 high, ck2 low), where the opaque latches are the ck1 gate and the
+eight register masters. A ``.nodeset`` on those nodes alone gave mode 00 at tt, because ngspice
+releases the nodesets after the first step of dynamic gmin stepping, whose conductance on every
+node erases the latches. Keepers of 10 kohm on the high node of each latch held tt and ss_hot but
+lost the state at ff_cold. Keepers of 1 kohm on both nodes, open in the transient, hold it at every
+corner. The bench checks that they carry no current (at most 0.4 uV across any keeper) and that
+tmu, tmo and tmb are high and ph1 and ph2 low. No operating point falls back to a transient.
+
+With eight trial points for the common-mode holds, the operating point lies within 0.75 mV of the
+transient (13.2 mV at ss_hot with four). The test-loop margin is taken in the share phase of the
+common-mode feedback, the heavier load of the two phases that alternate in mode 11. It reads
+56.25, 60.38, 47.57 and 53.13 deg at tt, ss_hot, ss_cold and ff_cold, against 57.23, 60.78, 47.80
+and 54.98 deg with bench sources for the gates (sim, drawn cells extracted). Each corner costs 79
+to 95 s of CPU, of which about 60 s is the transient through reset.
+
 8 Unmet rows
 ============
 

@@ -197,8 +197,8 @@ all four corners.
      - Both benches run the top level with its logic: mode 01 through the tm pins from reset, and
        start-up with clocks, tm pins and reset held static.
      - Run D: offset read error worst 0.238 mV at ss_hot (limit 0.3, 20 samples a corner);
-       start-up 0.78 to 0.91 us. Met. The test-mode bench still drives the switch gates from bench
-       sources in mode 11 and is listed.
+       start-up 0.78 to 0.91 us. Met. The test-mode bench also runs through the logic in mode 11
+       (design notes, section 7.12): loop margin 47.6 deg at ss_cold (sim, limit 45).
    * - C7
      - The open OTA drifts in track, and the worst-offset settle run is missing.
      - costs settling margin at ss_cold
