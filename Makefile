@@ -86,7 +86,7 @@ crossings:
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
-	    --out build/crossings/$$bench || echo "$$bench: the run failed"; \
+	    --out build/crossings/$$bench || echo "$$bench: signoff sim exited non-zero (a row missed or a run failed)"; \
 	done 2>&1 | tee build/crossings/summary.txt
 
 # The settle bench at the fixed-seed sample with the largest offset, each corner
