@@ -86,14 +86,22 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "settle_worst")
+    parser.add_argument("--offset-runs", type=Path,
+                        help="sample folders of an earlier offset run (spec/offset of a sign-off run)")
     args = parser.parse_args(argv)
 
     rows = []
     try:
         for corner in args.corners.split(","):
-            offsets = args.out / f"offset_{corner}"
-            simulate("offset", corner, args.samples, offsets, args.jobs)
-            sample, vos = worst_sample(sample_figures(offsets / "spec" / "offset", corner, "vos_mv"))
+            if args.offset_runs:
+                offsets = args.offset_runs
+            else:
+                simulate("offset", corner, args.samples, args.out / f"offset_{corner}", args.jobs)
+                offsets = args.out / f"offset_{corner}" / "spec" / "offset"
+            figures = sample_figures(offsets, corner, "vos_mv")
+            if len(figures) != args.samples:
+                raise RunError(f"{offsets}: {len(figures)} samples at {corner}, not {args.samples}")
+            sample, vos = worst_sample(figures)
 
             # sample n carries seed n, so the first n samples reach it; signoff
             # takes no fewer than two
