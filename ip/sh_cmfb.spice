@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 * Sensing capacitors
 * ------------------------------------------------------------------------------
-xccp sp ctl cap_cmim w=9u l=9u  $ about 125 fF, small beside the node it senses
-xccn sn ctl cap_cmim w=9u l=9u  $ matched to xccp
+xccp sp ctl cap_cmim w=15u l=15u  $ about 340 fF, k >= 0.7 against the controlled sinks
+xccn sn ctl cap_cmim w=15u l=15u  $ matched to xccp
 
 * ------------------------------------------------------------------------------
 * Refreshed capacitors
