@@ -99,6 +99,59 @@ of mirrored current between the two, which has not been traced. The open-loop ga
 read at this level rather than exactly at vcm, and the swing budget loses the same amount at the
 low end.
 
+4.3 Capacitive divider of the common-mode loops
+-----------------------------------------------
+
+Each loop senses its common mode through two capacitors into ctl, which the controlled gates load,
+so only k = Csense / (Csense + Cgate) of a common-mode step reaches the gates. With 9 um sensing
+capacitors and all 15 sink fingers on ctl2 the output loop had k = 0.40 at tt, and the outputs
+rested 5.3 mV (tt) to 14.2 mV (ss_hot) below vcm. The sink is now split. 9 of its 15 fingers
+(xm10p, xm10n) are on ctl2 and the other 6 (xm11p, xm11n) on ncm, and the sensing capacitors are
+15 um square (about 340 fF). The stage-1 loop uses the same cell. The ncm diode is one sink finger
+(3 um by 0.5 um) fed 60 uA, the current of one finger, so ctl2 rests on ncm.
+
+The loop bench reads k electrically, because the extracted OTA has no device names to probe. A
+replica of the common-mode cell, held in refresh, drives kit devices of the controlled gates'
+sizes with their drains at AC ground, and k is the ratio at 1 MHz from the sensed nodes to ctl.
+The replica leaves out the OTA's gate wiring. The table below gives both loops before and after
+(sim, loop bench, extracted core).
+
+========  ==========  ==========  ===========  ===========  ==================
+corner    k1 before   k1 after    k2 before    k2 after     out error (mV)
+========  ==========  ==========  ===========  ===========  ==================
+tt        0.68        0.85        0.40         0.74         5.29 to 0.99
+ss_hot    0.72        0.87        0.42         0.75         14.22 to 5.59
+ss_cold   --          0.86        --           0.76         8.23 to 2.75
+ff_cold   --          0.83        --           0.72         2.57 to 0.99
+========  ==========  ==========  ===========  ===========  ==================
+
+4.4 Sink split against settling
+-------------------------------
+
+ctl is a virtual ground for the differential signal, so each sensing capacitor loads its output in
+full and slows the hold settling. Fewer fingers on ctl2 allow smaller sensing capacitors, but the
+mirrored fingers' current error then falls on fewer controlled fingers, and the output common-mode
+error grows about as 15 / n. Three splits were tried (loop and settle benches, extracted core).
+
+- 3 fingers on ctl2, 11 um capacitors: 20.7 mV at tt, and the output loop gain stayed under 0 dB
+  over the sweep, so its margin could not be measured.
+- 7 fingers on ctl2, 13 um capacitors, 10 um refreshed capacitors: k = 0.74 and 9.2 mV at ss_hot,
+  31.9 ns of settling at ss_cold.
+- 9 fingers on ctl2, 15 um capacitors: k = 0.72 to 0.76, 5.6 mV at ss_hot, 33.5 ns of settling at
+  ss_cold.
+
+The 9-finger split was kept for its margin on the 10 mV row. Settling rose from 20.6 to 22.7 ns at
+tt and from 27.8 to 33.5 ns at ss_cold, which misses the 30 ns stretch goal, and the phase margin
+fell by 4 to 5 deg (56.9 deg at ff_cold, sim).
+
+4.5 Refreshed capacitors
+------------------------
+
+Charge left on the refreshed capacitors when their switches open is passed to ctl at the next
+share. With the 9-finger split, raising the refreshed capacitors from 8 um (97 fF) to 10 um
+(150 fF) lowered the output common-mode error from 2.8 to 1.0 mV at tt and from 7.5 to 5.6 mV at
+ss_hot (loop bench). The share switches were not resized.
+
 5 Switches
 ==========
 
