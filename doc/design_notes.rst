@@ -639,3 +639,39 @@ ff_cold, and the test-mode loop margin 47.8 deg at ss_cold (49.5 deg on the sche
 
 The routing is not mirror-symmetric. The halves differ by 2 to 4 fF on o1, o2 and the outputs,
 and o2p couples 22.4 fF to o2n, mostly through the interleaved stage-3 gate straps.
+
+11 Recorded runs outside CI
+===========================
+
+11.1 Corner crossings
+---------------------
+
+``make crossings JOBS=2`` ran each block's shortest bench at the three crossings of
+``benches/crossings.toml`` on the circuit of commit e90c4dd (drawn cells extracted). The corner
+ff_hot_low is ff at 1.08 V and 125 C with typical passives, ss_hot_bcs is ss_hot with bcs
+passives, and ff_cold_wcs is ff_cold with wcs passives. The table gives each figure with the row
+that holds it.
+
+==================================  ===========  ===========  ===========  ============
+figure (row)                        ff_hot_low   ss_hot_bcs   ff_cold_wcs  limit
+==================================  ===========  ===========  ===========  ============
+start-up (us), startup              0.873        0.936        0.941        <= 10
+DC gain (dB), dc_gain               63.1         60.9         77.7         >= 70
+stage-2 pair margin (mV)            101          10.7         517          >= 0
+phase margin (deg)                  61.1         58.8         59.0         >= 55
+common-mode margin (deg)            90.2         87.3         92.5         >= 45
+divider k, cm_divider               0.736        0.713        0.760        >= 0.7
+output common mode (mV)             7.7          16.5         6.2          <= 10
+S1 / S2 / S3 Ron (ohm)              111/321/200  228/727/408  67/313/118   150/2000/450
+test-mode loop margin (deg)         56.7         55.3         52.6         >= 45
+bias read error (%)                 0.73         1.47         1.76         <= 5
+held error (mV), function           2.32         1.16         0.072        <= 1.0
+==================================  ===========  ===========  ===========  ============
+
+Four rows are missed at a crossing, all at 125 C. The DC gain misses at both hot crossings, as it
+does at ss_hot. The held error misses at both (2.32 mV at ff_hot_low, from one of the eight levels,
+and 1.16 mV at ss_hot_bcs), the output common mode misses at ss_hot_bcs (16.5 mV), and S1 misses at
+ss_hot_bcs as it does at ss_hot. The stage-2 pair keeps only 10.7 mV over its Vdsat at ss_hot_bcs.
+None of these was mended, and the cause of the held error at the hot crossings has not been
+traced. They are on the pending list under the corner crossings.
+
