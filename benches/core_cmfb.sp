@@ -19,7 +19,7 @@ rsp sense_src sp 50
 rsn sense_src sn 50
 vref ref_src 0 {vdd/2}
 rref ref_src ref 10
-ibias vdda bias 60u
+ibias vdda bias 20u
 xdiode bias bias 0 0 sg13_lv_nmos w={bias_ncm_w} l={bias_ncm_l} ng={bias_ncm_ng}
 
 * ------------------------------------------------------------------------------

@@ -11,17 +11,14 @@ vdda vdda 0 {vdd}
 * ------------------------------------------------------------------------------
 * Tail and input references
 * ------------------------------------------------------------------------------
-* Diodes of the bias block's sizes, each fed the bias block's current (60 uA for
-* ncm, 20 uA for the others), set the tails, the mirrored sinks and the input
-* common mode as the bias block would. The fixed currents do not rise with
-* temperature as the constant-gm current does, so the crossing at ss_hot is lower
-* here than in the IP.
+* Diodes of the bias block's sizes, each fed the bias block's 20 uA, set the
+* tails and the input common mode as the bias block would. The fixed 20 uA does
+* not rise with temperature as the constant-gm current does, so the crossing at
+* ss_hot is lower here than in the IP.
 ibias1 vdda nb1 20u
 xd1 nb1 nb1 0 0 sg13_lv_nmos w={bias_nb1_w} l={bias_nb1_l} ng={bias_nb1_ng}
 ibias2 vdda nb2 20u
 xd2 nb2 nb2 0 0 sg13_lv_nmos w={bias_nb2_w} l={bias_nb2_l} ng={bias_nb2_ng}
-incm vdda ncm 60u
-xd3 ncm ncm 0 0 sg13_lv_nmos w={bias_ncm_w} l={bias_ncm_l} ng={bias_ncm_ng}
 icmi vdda vcmi 20u
 xd5 vcmi vcmi sv 0 sg13_lv_nmos w={bias_cmi_w} l={bias_cmi_l} ng={bias_cmi_ng}
 xrv sv 0 0 rppd w=1u l=34u b=0
@@ -65,7 +62,7 @@ xcm2 vdda 0 sense2 ref2 ctl2 nb1 cmamp
 * ------------------------------------------------------------------------------
 cloadp outp 0 1p
 cloadn outn 0 1p
-xota vdda 0 xp xn outp outn o1p o1n ctl1 ctl2 nb1 nb2 ncm sh_ota
+xota vdda 0 xp xn outp outn o1p o1n ctl1 ctl2 nb1 nb2 sh_ota
 
 .ac dec 40 10 10g
 .control

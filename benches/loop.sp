@@ -4,32 +4,11 @@ Sutor loop: phase margins of the hold-phase loops
 * ==============================================================================
 .include hold.inc
 
-* ------------------------------------------------------------------------------
-* Divider replicas
-* ------------------------------------------------------------------------------
-* Each common-mode loop's own cell, held in refresh as in hold, drives kit devices
-* of the controlled gates' sizes with their drains at AC ground. The extracted OTA
-* has no device names to probe, so k is read electrically as the ratio that the
-* sensing capacitors pass from a common-mode step to ctl. The 1 Gohm holds put the
-* gates on pcm and ncm, where the controlled devices rest.
-vlevel level 0 {vdd/2}
-vsense1 sense1 0 dc {vdd/2} ac 0
-vsense2 sense2 0 dc {vdd/2} ac 0
-xdivider1 vdda 0 sense1 sense1 level pcm divider1 0 vddd vddd 0 sh_cmfb
-xdivider2 vdda 0 sense2 sense2 level ncm divider2 0 vddd vddd 0 sh_cmfb
-xgate1p level divider1 vdda vdda sg13_lv_pmos w={ota_w3} l={ota_l3} ng={ota_ng3}
-xgate1n level divider1 vdda vdda sg13_lv_pmos w={ota_w3} l={ota_l3} ng={ota_ng3}
-xgate2p level divider2 0 0 sg13_lv_nmos w={ota_w10} l={ota_l10} ng={ota_ng10}
-xgate2n level divider2 0 0 sg13_lv_nmos w={ota_w10} l={ota_l10} ng={ota_ng10}
-rdivider1 pcm divider1 1e9 noisy=0
-rdivider2 ncm divider2 1e9 noisy=0
-
 .tran 0.1n 600n 0 1n
 .control
 save v(xp_amp) v(xn_amp) v(xp) v(xn) v(outp) v(outn) v(o1p) v(o1n)
 save v(ctl1_amp) v(ctl2_amp) v(ctl1) v(ctl2) v(xota.t1)
 save i(vbreakp) i(vbreakn) i(vbreak1) i(vbreak2) v(vcm) v(vcmi)
-save v(divider1) v(divider2)
 run
 meas tran vcm_settled find v(vcm) at=598.5n
 meas tran vcmi_settled find v(vcmi) at=598.5n
@@ -45,22 +24,6 @@ set vcmi_level = "$&vcmi_settled"
 let o1_cm_error_mv = 1000 * ($o1_target - $vcmi_level)
 let out_cm_error_mv = 1000 * abs($out_target - $vcm_level)
 print o1_cm_error_mv out_cm_error_mv
-
-* ------------------------------------------------------------------------------
-* Capacitive dividers
-* ------------------------------------------------------------------------------
-alter @vsense1[acmag] = 1
-alter @vsense2[acmag] = 1
-ac lin 1 1meg 1meg
-let cm1_k = mag(v(divider1))
-let cm2_k = mag(v(divider2))
-let cm_k = cm2_k
-if cm1_k < cm2_k
-  let cm_k = cm1_k
-end
-print cm1_k cm2_k cm_k
-alter @vsense1[acmag] = 0
-alter @vsense2[acmag] = 0
 
 * ------------------------------------------------------------------------------
 * Differential loop

@@ -31,8 +31,8 @@ xp1  nb1 pg vdda vdda sg13_lv_pmos w=10u l=1u ng=2  $ 20 uA copy
 xd1  nb1 nb1 vss vss sg13_lv_nmos w={bias_nb1_w} l={bias_nb1_l} ng={bias_nb1_ng}  $ reference of the stage-1 tail
 xp2  nb2 pg vdda vdda sg13_lv_pmos w=10u l=1u ng=2  $ 20 uA copy
 xd2  nb2 nb2 vss vss sg13_lv_nmos w={bias_nb2_w} l={bias_nb2_l} ng={bias_nb2_ng}  $ reference of the stage-2 tail
-xp3  ncm pg vdda vdda sg13_lv_pmos w=30u l=1u ng=6  $ 60 uA copy, the current of one sink finger
-xd3  ncm ncm vss vss sg13_lv_nmos w={bias_ncm_w} l={bias_ncm_l} ng={bias_ncm_ng}  $ one sink finger at its current, so ctl2 rests on ncm
+xp3  ncm pg vdda vdda sg13_lv_pmos w=10u l=1u ng=2  $ 20 uA copy
+xd3  ncm ncm vss vss sg13_lv_nmos w={bias_ncm_w} l={bias_ncm_l} ng={bias_ncm_ng}  $ stage-3 sinks' density, so ctl2 rests near ncm
 xn4  pcm na vss vss sg13_lv_nmos w=2u l=2u ng=1  $ 20 uA copy of xma
 xd4  pcm pcm vdda vdda sg13_lv_pmos w={bias_pcm_w} l={bias_pcm_l} ng={bias_pcm_ng}  $ below the loads' density, which puts o1 under vcmi for stage-2 headroom
 

@@ -7,21 +7,21 @@
 * ------------------------------------------------------------------------------
 * Sensing capacitors
 * ------------------------------------------------------------------------------
-xccp sp ctl cap_cmim w=15u l=15u  $ about 340 fF, k >= 0.7 against the controlled sinks
-xccn sn ctl cap_cmim w=15u l=15u  $ matched to xccp
+xccp sp ctl cap_cmim w=9u l=9u  $ about 125 fF, small beside the node it senses
+xccn sn ctl cap_cmim w=9u l=9u  $ matched to xccp
 
 * ------------------------------------------------------------------------------
 * Refreshed capacitors
 * ------------------------------------------------------------------------------
-xcsp ap bp cap_cmim w=10u l=10u  $ about 150 fF, against the switches' charge
-xcsn an bn cap_cmim w=10u l=10u  $ matched to xcsp
+xcsp ap bp cap_cmim w=8u l=8u  $ about 100 fF, near Cc for a fast start
+xcsn an bn cap_cmim w=8u l=8u  $ matched to xcsp
 
 * ------------------------------------------------------------------------------
 * Switches
 * ------------------------------------------------------------------------------
 * Long channels keep these small gates conducting at mid-rail at ss_cold, where the
 * reverse short-channel effect lowers the threshold. Ron only needs to be under
-* about 60 kohm to refresh 150 fF in one phase.
+* 100 kohm to refresh 40 fF in one phase.
 xs1a ap cp2  ref  vss  sg13_lv_nmos w=1u l=1u ng=1  $ refresh, top plate to ref
 xs1b ap cp2b ref  vdda sg13_lv_pmos w=1u l=1u ng=1  $ refresh, top plate to ref
 xs2a bp cp2  bias vss  sg13_lv_nmos w=1u l=1u ng=1  $ refresh, bottom plate to bias

@@ -3,7 +3,7 @@
 * ==============================================================================
 .include ../design/ota_sizes.spice
 
-.subckt sh_ota vdda vss xp xn outp outn o1p o1n ctl1 ctl2 nb1 nb2 ncm
+.subckt sh_ota vdda vss xp xn outp outn o1p o1n ctl1 ctl2 nb1 nb2
 
 * ------------------------------------------------------------------------------
 * Stage 1
@@ -30,10 +30,8 @@ xm7d o2n o2p vdda vdda sg13_lv_pmos w={ota_w7} l={ota_l7} ng={ota_ng7}  $ cancel
 * ------------------------------------------------------------------------------
 xm8p  outn o2p vdda vdda sg13_lv_pmos w={ota_w8} l={ota_l8} ng={ota_ng8}  $ 30 times xm7: gm3 against the stage-2 noise peak
 xm8n  outp o2n vdda vdda sg13_lv_pmos w={ota_w8} l={ota_l8} ng={ota_ng8}  $ matched to xm8p
-xm10p outp ctl2 vss vss sg13_lv_nmos w={ota_w10} l={ota_l10} ng={ota_ng10}  $ 9 of the 15 sink fingers, few enough for k >= 0.7
+xm10p outp ctl2 vss vss sg13_lv_nmos w={ota_w10} l={ota_l10} ng={ota_ng10}  $ sinks I8, Vdsat under 0.29 V
 xm10n outn ctl2 vss vss sg13_lv_nmos w={ota_w10} l={ota_l10} ng={ota_ng10}  $ matched to xm10p
-xm11p outp ncm  vss vss sg13_lv_nmos w={ota_w11} l={ota_l11} ng={ota_ng11}  $ the other 6 fingers on ncm, Vdsat under 0.29 V
-xm11n outn ncm  vss vss sg13_lv_nmos w={ota_w11} l={ota_l11} ng={ota_ng11}  $ matched to xm11p
 
 * ------------------------------------------------------------------------------
 * Compensation
