@@ -105,15 +105,15 @@ low end.
 Each loop senses its common mode through two capacitors into ctl, which the controlled gates load,
 so only k = Csense / (Csense + Cgate) of a common-mode step reaches the gates. With 9 um sensing
 capacitors and all 15 sink fingers on ctl2 the output loop had k = 0.40 at tt, and the outputs
-rested 5.3 mV (tt) to 14.2 mV (ss_hot) below vcm. The sink is now split. 9 of its 15 fingers
-(xm10p, xm10n) are on ctl2 and the other 6 (xm11p, xm11n) on ncm, and the sensing capacitors are
-15 um square (about 340 fF). The stage-1 loop uses the same cell. The ncm diode is one sink finger
-(3 um by 0.5 um) fed 60 uA, the current of one finger, so ctl2 rests on ncm.
+rested 5.3 mV (tt) to 14.2 mV (ss_hot) below vcm. In the attempt of this section the sink was
+split. 9 of its 15 fingers (xm10p, xm10n) were on ctl2 and the other 6 (xm11p, xm11n) on ncm, and
+the sensing capacitors were 15 um square (about 340 fF). The stage-1 loop used the same cell. The ncm diode was one sink finger
+(3 um by 0.5 um) fed 60 uA, the current of one finger, so that ctl2 rests on ncm.
 
-The loop bench reads k electrically, because the extracted OTA has no device names to probe. A
+The loop bench of the attempt read k electrically, because the extracted OTA has no device names to probe. A
 replica of the common-mode cell, held in refresh, drives kit devices of the controlled gates'
-sizes with their drains at AC ground, and k is the ratio at 1 MHz from the sensed nodes to ctl.
-The replica leaves out the OTA's gate wiring. The table below gives both loops before and after
+sizes with their drains at AC ground, and k was the ratio at 1 MHz from the sensed nodes to ctl.
+The replica left out the OTA's gate wiring. The table below gives both loops before and after
 (sim, loop bench, extracted core).
 
 ========  ==========  ==========  ===========  ===========  ==================
@@ -140,7 +140,7 @@ error grows about as 15 / n. Three splits were tried (loop and settle benches, e
 - 9 fingers on ctl2, 15 um capacitors: k = 0.72 to 0.76, 5.6 mV at ss_hot, 33.5 ns of settling at
   ss_cold.
 
-The 9-finger split was kept for its margin on the 10 mV row. Settling rose from 20.6 to 22.7 ns at
+The 9-finger split was chosen for its margin on the 10 mV row. Settling rose from 20.6 to 22.7 ns at
 tt and from 27.8 to 33.5 ns at ss_cold, which misses the 30 ns stretch goal, and the phase margin
 fell by 4 to 5 deg (56.9 deg at ff_cold, sim).
 
@@ -151,6 +151,17 @@ Charge left on the refreshed capacitors when their switches open is passed to ct
 share. With the 9-finger split, raising the refreshed capacitors from 8 um (97 fF) to 10 um
 (150 fF) lowered the output common-mode error from 2.8 to 1.0 mV at tt and from 7.5 to 5.6 mV at
 ss_hot (loop bench). The share switches were not resized.
+
+4.6 Divider attempt taken back
+------------------------------
+
+The sign-off run E (``.ci/run`` on a clean clone at commit e90c4dd) of the split sink of sections
+4.3 to 4.5 met every row that it met before except the project row testmode_loop, which read
+44.4 deg at ss_cold against 45 (57.4 deg at tt). A larger isolation resistor in the pad routes
+did not help (44.6 deg at 2.25 kohm and 44.7 deg at 3 kohm, sim), so the loss lies in the OTA with
+the larger sensing capacitors on its outputs, not in the pad. The split sink and the larger
+capacitors were taken back, and k of at least 0.7 with the outputs within 10 mV of vcm is on the
+pending list again.
 
 5 Switches
 ==========
@@ -646,32 +657,32 @@ and o2p couples 22.4 fF to o2n, mostly through the interleaved stage-3 gate stra
 11.1 Corner crossings
 ---------------------
 
-``make crossings JOBS=2`` ran each block's shortest bench at the three crossings of
-``benches/crossings.toml`` on the circuit of commit e90c4dd (drawn cells extracted). The corner
-ff_hot_low is ff at 1.08 V and 125 C with typical passives, ss_hot_bcs is ss_hot with bcs
-passives, and ff_cold_wcs is ff_cold with wcs passives. The table gives each figure with the row
-that holds it.
+``make crossings JOBS=3`` ran each block's shortest bench at the three crossings of
+``benches/crossings.toml`` on the circuit of commit 119c1dc, which is the present circuit (drawn
+cells extracted). The test-mode bench then still drove the switch gates from bench sources. The
+corner ff_hot_low is ff at 1.08 V and 125 C with typical passives, ss_hot_bcs is ss_hot with bcs
+passives, and ff_cold_wcs is ff_cold with wcs passives. The table gives each figure with its row.
 
 ==================================  ===========  ===========  ===========  ============
 figure (row)                        ff_hot_low   ss_hot_bcs   ff_cold_wcs  limit
 ==================================  ===========  ===========  ===========  ============
-start-up (us), startup              0.873        0.936        0.941        <= 10
-DC gain (dB), dc_gain               63.1         60.9         77.7         >= 70
-stage-2 pair margin (mV)            101          10.7         517          >= 0
-phase margin (deg)                  61.1         58.8         59.0         >= 55
-common-mode margin (deg)            90.2         87.3         92.5         >= 45
-divider k, cm_divider               0.736        0.713        0.760        >= 0.7
-output common mode (mV)             7.7          16.5         6.2          <= 10
+start-up (us), startup              0.872        0.936        0.942        <= 10
+DC gain (dB), dc_gain               63.1         61.0         77.7         >= 70
+stage-2 pair margin (mV)            108          10.7         527          >= 0
+phase margin (deg)                  64.8         62.7         63.2         >= 55
+common-mode margin (deg)            92.5         91.1         93.7         >= 45
 S1 / S2 / S3 Ron (ohm)              111/321/200  228/727/408  67/313/118   150/2000/450
-test-mode loop margin (deg)         56.7         55.3         52.6         >= 45
-bias read error (%)                 0.73         1.47         1.76         <= 5
-held error (mV), function           2.32         1.16         0.072        <= 1.0
+test-mode loop margin (deg)         60.2         58.2         58.1         >= 45
+bias read error (%)                 0.72         1.47         1.76         <= 5
+held error (mV), function           2.39         1.11         0.074        <= 1.0
 ==================================  ===========  ===========  ===========  ============
 
-Four rows are missed at a crossing, all at 125 C. The DC gain misses at both hot crossings, as it
-does at ss_hot. The held error misses at both (2.32 mV at ff_hot_low, from one of the eight levels,
-and 1.16 mV at ss_hot_bcs), the output common mode misses at ss_hot_bcs (16.5 mV), and S1 misses at
-ss_hot_bcs as it does at ss_hot. The stage-2 pair keeps only 10.7 mV over its Vdsat at ss_hot_bcs.
-None of these was mended, and the cause of the held error at the hot crossings has not been
-traced. They are on the pending list under the corner crossings.
+Three rows are missed at a crossing, all at 125 C. The DC gain misses at both hot crossings, as it
+does at ss_hot. The held error misses at both (2.39 mV at ff_hot_low, from one of the eight levels,
+and 1.11 mV at ss_hot_bcs), and S1 misses at ss_hot_bcs as it does at ss_hot. The stage-2 pair
+keeps only 10.7 mV over its Vdsat at ss_hot_bcs. None of these was mended, and the cause of the
+held error at the hot crossings has not been traced. They are on the pending list under the
+corner crossings.
 
+A second run on the split sink of section 4.6 gave the same misses (held error 2.32 and 1.16 mV,
+DC gain 63.1 and 60.9 dB) and an output common mode 16.5 mV from vcm at ss_hot_bcs.
