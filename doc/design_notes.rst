@@ -10,7 +10,10 @@ fix, and the attempts made on rows that are still unmet. Figures name the run th
 named "sim" is ``signoff sim signoff/sutor.toml BENCH --corner CORNER`` on the schematic. Run A
 is the sign-off run ``signoff run signoff/sutor.toml -j 6`` on the schematic at commit 28d2187,
 with the sizes of section 3.3. Run B is the same with the sizes of noise attempt 5, which were not
-kept, and run C the same (``-j 7``) at commit 778a96a, with the sizes of noise attempt 4.
+kept, and run C the same (``-j 7``) at commit 778a96a, with the sizes of noise attempt 4. Runs D,
+E and F are ``.ci/run`` on a clean clone at commits f1f50b4, e90c4dd and 0d3d440, each with
+``signoff run signoff/sutor.toml -j 8`` on the drawn cells extracted. Run E carried the split sink
+of section 4.3, and runs D and F the present circuit.
 
 2 Bias block
 ============
@@ -686,3 +689,27 @@ corner crossings.
 
 A second run on the split sink of section 4.6 gave the same misses (held error 2.32 and 1.16 mV,
 DC gain 63.1 and 60.9 dB) and an output common mode 16.5 mV from vcm at ss_hot_bcs.
+
+11.2 Settling at the largest offset
+-----------------------------------
+
+``benches/settle_worst.py`` took the fixed-seed offset samples of run D (same circuit as now),
+chose at each corner the sample whose internal offset is largest in magnitude, and ran the settle
+bench on that sample's draw. The settle bench and the offset bench hold the same netlist of the
+IP, so the same seed is taken to give the same mismatch draw; this was not checked device by
+device. The runs were started by hand per corner with ``--offset-runs``, as ``make settle-worst``
+would run them one after another.
+
+========  ======  ===========  ============
+corner    sample  Vos (mV)     settle (ns)
+========  ======  ===========  ============
+tt        20      -5.24        21.8
+ss_hot    13      -5.64        20.9
+ss_cold   20      -5.29        29.9
+ff_cold   20      -5.25        19.9
+========  ======  ===========  ============
+
+Every corner settles within the 40 ns of the row, and ss_cold keeps 10 ns of margin, so the
+stage-1 reset switch in track that the plan keeps as an option was not added. Against the settle
+bench without mismatch (run F) the largest offset adds 1.3 ns at tt and 2.1 ns at ss_cold.
+

@@ -62,7 +62,7 @@ The test pins select one of four modes.
 
 ## 3 Results
 
-The figures below come from run D, `.ci/run` on a clean clone at commit f1f50b4, whose
+The figures below come from run F, `.ci/run` on a clean clone at commit 0d3d440, whose
 `signoff run signoff/sutor.toml -j 8` simulated sh_ota, sh_cmfb and sh_bias from their extracted
 layout (capacitance only) and the flip network, the test multiplexer and the logic from their
 netlists with estimated wire loads. Every figure is a transistor-level simulation, and none comes
@@ -85,13 +85,13 @@ periodic noise analysis.
 | switch S1 Ron (ohm) | <= 150 | 124 | 228 | 554 | 67 | missed at ss_hot, ss_cold |
 | switch S2 Ron at vcmi (ohm) | <= 2000 | 525 | 727 | 1576 | 313 | met |
 | switch S3 Ron (ohm) | <= 450 | 219 | 408 | 968 | 118 | missed at ss_cold |
-| test-mode loop phase margin (deg) | >= 45 | 57.2 | 60.8 | 47.8 | 55.0 | met |
+| test-mode loop phase margin (deg) | >= 45 | 56.2 | 60.4 | 47.6 | 53.1 | met |
 | bias read error at atb (%) | <= 5 | 0.16 | 1.14 | 1.28 | 1.59 | met |
 | stage-2 pair Vds over Vdsat (mV) | >= 0 | 312 | 57.1 | 265 | 535 | met |
 | held point against transient, loop bench (mV) | <= 5 | 0.24 | 0.70 | 0.04 | 0.40 | met |
 | held point against transient, noise bench at 125 C (mV) | <= 5 | 1.25 | 0.70 | 0.70 | 2.51 | met |
 
-The drawn cells were signed off by `signoff run signoff/core.toml -j 3` on the same clone, with
+The drawn cells were signed off by `signoff run signoff/core.toml -j 8` in the same run, with
 zero DRC errors and an LVS match on each, ending SIGNOFF PASS. The table gives their areas and the rows of each block
 alone, extracted.
 
@@ -100,6 +100,11 @@ alone, extracted.
 | sh_ota | 11661 | phase margin in unity gain (deg), >= 55 | 65.7 | 67.5 | 65.6 | 64.1 |
 | sh_cmfb | 3733 | settled control level error (mV), <= 10 | 4.70 | 3.79 | 3.75 | 8.54 |
 | sh_bias | 9914 | start-up (us), <= 10 | 0.80 | 0.91 | 0.84 | 0.78 |
+
+Settling at the fixed-seed sample with the largest offset (`make settle-worst` on the same circuit)
+is 21.8 ns at tt, 20.9 ns at ss_hot, 29.9 ns at ss_cold and 19.9 ns at ff_cold, within the 40 ns
+of the settling row. The corner crossings (`make crossings`) miss the held error, the DC gain and
+S1 at 125 C, and these misses are listed (design notes, section 11).
 
 The model's settling agreement and the logic's bench, reset test and routed timing are not measured
 yet, because the real-number model, the logic bench and the OpenROAD flow are not built.
