@@ -1,9 +1,9 @@
 * ==============================================================================
 * ota_sizes.spice      Sizes of the three-stage NMC OTA
 * ==============================================================================
-* Hand-written first cut, tuned in simulation. `make sizes` replaces this file
-* with the design script's output once its search lands a design that meets
-* every limit of its model.
+* Hand-written first cut, tuned in simulation. `make sizes` writes the design
+* script's sizes of the recorded point to build/sizes, because that design
+* misses rows that these sizes meet.
 
 .param ota_w1=4u    ota_l1=0.5u ota_ng1=4           $ input pair
 .param ota_w3=12u   ota_l3=0.5u ota_ng3=4           $ stage-1 loads
