@@ -48,6 +48,9 @@ meas ac unity_dm when magnitude=0 fall=1
 meas ac phase_dm find phase at=$&unity_dm
 let pm_deg = 180 + phase_dm
 print pm_deg
+
+* Loop gain for the datasheet's plot
+wrdata loop_gain.txt magnitude phase
 alter @iinjectp[acmag] = 0
 alter @iinjectn[acmag] = 0
 

@@ -60,6 +60,13 @@ set leakage_level = "$&leakage_sq"
 save all
 noise v(outp,outn) vbreakp dec 20 1k 10g 1
 
+* Output spectrum for the datasheet's plot. The spectra are the plot before
+* the integrated totals, whose number depends on the analyses run before.
+set noise_totals = $curplot
+setplot previous
+wrdata noise_spectrum.txt onoise_spectrum
+setplot $noise_totals
+
 * The off switches on the plates are left out of this sum. Through the bench's
 * 1 Gohm holds their white current rises as 1/f^2 down to 1 kHz, as if S2 never
 * cleared the plates, and their leakage is counted over one hold above.

@@ -63,5 +63,8 @@ if t_down_ns > t_up_ns
   let t_settle_ns = t_down_ns
 end
 print final_up final_down t_up_ns t_down_ns t_settle_ns
+
+* Waveform for the datasheet's settling plot
+wrdata settle_wave.txt vdiff
 .endc
 .end
