@@ -9,7 +9,7 @@ SEARCH_WORKERS ?= 3
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 REBUILT        := build/rebuilt
 
-.PHONY: all tables search sizes logic rebuilt layout rules plot hold test pytest signoff \
+.PHONY: all tables search sizes logic rebuilt layout rules plot plots hold test pytest signoff \
         crossings settle-worst clean
 
 all: logic
@@ -53,6 +53,12 @@ rules: layout
 
 plot: layout
 	klayout -zz -r layout/plot_core.py
+
+# The datasheet's plots, from the run folders of the last sign-off of
+# signoff/sutor.toml; RUN names that run on each plot
+RUN ?= $(error give RUN, the name of the sign-off run, e.g. make plots RUN="run G")
+plots: layout
+	$(PYTHON) doc/make_plots.py --name "$(RUN)"
 
 # ------------------------------------------------------------------------------
 # Main job: eight levels sampled and held at the typical corner
