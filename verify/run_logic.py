@@ -143,7 +143,7 @@ def run(name, folder, rtl=RTL, bench=None, time_limit_ns=TIME_LIMIT_NS):
     (folder / f"{name}.log").write_text(text)
 
     for line in text.splitlines():
-        if line.startswith("fail at") or line.startswith("ck1 periods"):
+        if line.startswith(("fail at", "failed ", "ck1 periods")):
             print(line)
     value = read_figure(text, figure, returncode)
     print(f"{figure} = {value}")

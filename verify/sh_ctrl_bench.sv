@@ -7,7 +7,7 @@
 module sh_ctrl_bench;
 
   // ----------------------------------------------------------------------------
-  // Limits
+  // Timing and limits
   // ----------------------------------------------------------------------------
 
   localparam real PERIOD     = 100.0;  // ns, 10 MHz
@@ -64,11 +64,25 @@ module sh_ctrl_bench;
   // Failure count
   // ----------------------------------------------------------------------------
 
-  int  failures = 0;
-  bit  armed    = 1'b0;
+  int    failures = 0;
+  bit    armed    = 1'b0;
+  string failed_checks [$];
+  int    failed_counts [$];
 
   task automatic fail(input string check, input string detail);
+    int found = -1;
+
     failures++;
+    foreach (failed_checks[i])
+      if (failed_checks[i] == check)
+        found = i;
+    if (found < 0) begin
+      failed_checks.push_back(check);
+      failed_counts.push_back(1);
+    end else begin
+      failed_counts[found]++;
+    end
+
     if (failures <= SHOWN)
       $display("fail at %0.3f ns, %s: %s", $realtime, check, detail);
   endtask
@@ -289,8 +303,12 @@ module sh_ctrl_bench;
   // ----------------------------------------------------------------------------
 
   // Points of the period where tm or rst_n changes, from the ck1 rise (ns):
-  // mid ck1, mid ck2, both gaps, and 15 ps either side of both ck1 edges.
-  real offsets [10] = '{25.0, 75.0, 49.5, -0.5, -0.015, 0.015, 48.985, 49.015, 99.2, 1.0};
+  // mid ck1, mid ck2, both gaps, and 15 ps either side of the ck1 edges and
+  // of the ck2 rise.
+  localparam int POINTS = 12;
+
+  real offsets [POINTS] = '{25.0, 75.0, 49.5, -0.5, -0.015, 0.015, 48.985, 49.015,
+                            99.2, 1.0, 49.985, 50.015};
 
   logic [1:0] walk [16] = '{2'b00, 2'b01, 2'b00, 2'b10, 2'b00, 2'b11, 2'b00, 2'b01,
                             2'b10, 2'b01, 2'b11, 2'b01, 2'b10, 2'b11, 2'b10, 2'b00};
@@ -302,7 +320,7 @@ module sh_ctrl_bench;
   real time_limit = 200000.0;
 
   initial begin
-    if ($value$plusargs("time_limit_ns=%f", time_limit)) ;
+    void'($value$plusargs("time_limit_ns=%f", time_limit));
     #(time_limit);
     $display("time limit of %0.0f ns reached", time_limit);
     $finish;
@@ -329,14 +347,14 @@ module sh_ctrl_bench;
 
     // Every mode change
     for (int i = 1; i < 16; i++)
-      change_mode(walk[i], offsets[i % 10]);
+      change_mode(walk[i], offsets[i % POINTS]);
 
     // Reset in every mode, at every point of the period
     for (int m = 0; m < 4; m++)
-      for (int i = 0; i < 10; i++) begin
+      for (int i = 0; i < POINTS; i++) begin
         if (tm != modes[m])
-          change_mode(modes[m], offsets[(i + 3) % 10]);
-        reset_pulse(offsets[i], lows[(i + m) % 3], offsets[(i + 5 + m) % 10]);
+          change_mode(modes[m], offsets[(i + 3) % POINTS]);
+        reset_pulse(offsets[i], lows[(i + m) % 3], offsets[(i + 5 + m) % POINTS]);
       end
 
     // S3 waits for ph1, shown with the handovers shortened to 0.2 ns
@@ -368,6 +386,8 @@ module sh_ctrl_bench;
 
     // Outputs must be known and every check quiet to the end
     wait_rises(8);
+    foreach (failed_checks[i])
+      $display("failed %0d times: %s", failed_counts[i], failed_checks[i]);
     $display("ck1 periods simulated: %0d", ck1_rises);
     $display("failures = %0d", failures);
     $finish;

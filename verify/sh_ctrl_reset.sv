@@ -65,7 +65,7 @@ module sh_ctrl_reset;
   real         time_limit = 200000.0;
 
   initial begin
-    if ($value$plusargs("time_limit_ns=%f", time_limit)) ;
+    void'($value$plusargs("time_limit_ns=%f", time_limit));
     #(time_limit);
     $display("time limit of %0.0f ns reached", time_limit);
     $finish;

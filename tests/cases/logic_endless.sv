@@ -12,7 +12,7 @@ module logic_endless;
   always #50.0 ck = !ck;
 
   initial begin
-    if ($value$plusargs("time_limit_ns=%f", time_limit)) ;
+    void'($value$plusargs("time_limit_ns=%f", time_limit));
     #(time_limit);
     $display("time limit of %0.0f ns reached", time_limit);
     $display("failures = 0");
