@@ -81,3 +81,9 @@ def test_unknown_outputs_are_counted(tmp_path):
 
 def test_design_leaves_no_unknown_output(tmp_path):
     assert runner.run("reset", tmp_path) == 0
+
+
+def test_relative_run_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "work").mkdir()
+    assert runner.run("reset", "work", rtl=CASES / "logic_undriven.sv") == 3

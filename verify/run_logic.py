@@ -133,7 +133,7 @@ def read_figure(text, figure, returncode):
 def run(name, folder, rtl=RTL, bench=None, time_limit_ns=TIME_LIMIT_NS):
     default_bench, helpers, figure = BENCHES[name]
     bench = Path(bench) if bench else default_bench
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     simulation = folder / f"{name}.vvp"
     sdf = folder / "sh_ctrl_typ.sdf"
     write_sdf(sdf)
