@@ -158,6 +158,17 @@ module sh_ctrl_bench;
     if (armed && s1_on && s3_on)
       fail("s1 s3 together", $sformatf("ph1 %b ph1b %b ph2 %b ph2b %b", ph1, ph1b, ph2, ph2b));
 
+  // Test loop open while the switches are clocked
+  wire loop_with_phases = tmu === 1'b1 && (ph1 === 1'b1 || ph1e === 1'b1 || ph2 === 1'b1);
+  real loop_start       = -1.0;
+
+  always @(loop_with_phases)
+    if (loop_with_phases)
+      loop_start = $realtime;
+    else if (armed && loop_start >= 0.0 && $realtime - loop_start > MAX_SKEW)
+      fail("test loop with phases", $sformatf("tmu and a phase on together for %0.3f ns",
+                                              $realtime - loop_start));
+
   // ph1e leads ph1
   // ph1e is compared as it stood MIN_LEAD before each ph1 edge, because a
   // record of the ph1e edge times can be read ahead of its own update when
