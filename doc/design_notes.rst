@@ -226,6 +226,59 @@ build keeps those nets and no longer purges.
 The logic build failed without ``PDK_ROOT``, because it reads the kit's Liberty. It now stops with
 a message naming the variable.
 
+6.4 Self-checking bench and reset test
+--------------------------------------
+
+The logic is checked in Icarus 13 against a behavioural reference model written from the phase and
+mode rules, not from the RTL. The model samples tm at every ck1 rise and applies a sample two rises
+later, and takes the two rises after reset release as normal mode. The bench compares all sixteen
+outputs with the model every 0.1 ns, except within 1.5 ns of an input edge. It also checks directly
+the non-overlap of ph1 and ph2 and of ph1e and ph2, that S1 and S3 never conduct together (true or
+complement gate), that ph1e leads ph1 by at least 0.2 ns at both edges, that each complement
+differs from its true output for at most 0.1 ns, that no phase is more than 1 ns shorter than its
+clock, that the test loop is never closed while a phase is on, and the decode and latency of each
+mode. Every mode change of the mode table is made, with tm and rst_n moved at twelve points of the
+period, including 15 ps from the ck1 edges and the ck2 rise. Reset is pulsed in every mode at each
+point, and 240 random tm and reset events follow with a fixed seed. One section shortens the clock
+handovers to 0.2 ns, because only there does ph2's wait for the driven ph1 decide the
+non-overlap. ``signoff sim signoff/sutor.toml logic --corner tt`` gave logic.failures = 0 over
+1417 ck1 periods, in about 37 s.
+
+The reset test drives rst_n low as an event at time 0 with the clocks running and tm at 00, and
+releases it at 255.3 ns. After the five ck1 rises of the reset and mode synchronisers it counts the
+output bits that are X or Z at any 0.1 ns strobe over 20 periods. The same run gave
+logic.unknown_outputs = 0.
+
+Mutated copies of sh_ctrl.sv, not committed, were each caught: the ph1 gate enable taken from mode
+(641 failed checks), the delay cell bypassed (2089, ph1e lead), ph2 gated by ck2 alone (22, only
+in the 0.2 ns handover section), ph2 from the ungated ck2 (67, runt ph2), reset released
+asynchronously (1246) and the tm bits swapped (2690). The last is the planted fault
+tm_bits_swapped, which ``signoff run signoff/sutor.toml --only faults`` caught with
+logic.failures = 2690. The counts of the third to fifth copies come from the bench before its
+test-loop check was added, so they are lower bounds.
+
+6.5 Zero cell delays in Icarus
+------------------------------
+
+The kit's Verilog cell models have zero delays, so the delay cell gave ph1e no lead over ph1 and
+that check could not fail. The runner writes an SDF file of typical-Liberty delays (1.2 V, 25 C)
+into its run folder and the bench loads it with ``$sdf_annotate``, compiled with ``-gspecify``.
+Icarus applies SDF delays only to instances named one by one and ignores ``(INSTANCE *)`` without
+a message, so the runner lists every cell instance of sh_ctrl. The flip-flops of the RTL keep zero
+delay.
+
+6.6 Reset at the gating latches
+-------------------------------
+
+rst_n clears tm_sync and mode asynchronously, and both feed the enables of the clock-gating cells.
+In modes 01 and 11 a reset edge within the latch's setup time before a ck1 or ck2 rise can start
+that phase late. Outside that window the latch keeps every phase whole, which is what the bench
+sees. The bench cannot show the hazard, because its flip-flops have zero delay. Clearing the
+enables from ck1 instead, with only tmu, tmo and tmb dropping at once, would remove it; this is
+not built and is listed. The two tm bits are also synchronised separately, so a change of both
+near a ck1 edge (01 to 10, 00 to 11) can pass through 00 or 11 for one period. The gating latches
+keep the phases whole in that case too.
+
 7 Benches
 =========
 
