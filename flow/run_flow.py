@@ -179,6 +179,37 @@ def check_flip_flops(stat_path, expected=EXPECTED_FLIP_FLOPS):
 
 
 # ------------------------------------------------------------------------------
+# Supply pins
+# ------------------------------------------------------------------------------
+
+SUPPLY_COUNT = re.compile(r"^open_supply_pins = (\d+)$", re.MULTILINE)
+
+
+def read_supply_report(text):
+    counts = SUPPLY_COUNT.findall(text)
+    if len(counts) != 1:
+        raise FlowError("the supply check printed no count of open supply pins")
+    if int(counts[0]) != 0:
+        pins = [line for line in text.splitlines() if line.startswith("open supply pin")]
+        raise FlowError(f"{counts[0]} supply pins are off VDD and VSS: " + "; ".join(pins[:6]))
+    return 0
+
+
+def check_supplies(odb_path):
+    if not Path(odb_path).is_file():
+        raise FlowError(f"final database missing: {odb_path}")
+    try:
+        result = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW_DIR / "check_supplies.tcl")],
+                                capture_output=True, text=True,
+                                env=dict(os.environ, FINAL_ODB=str(Path(odb_path).resolve())))
+    except OSError as error:
+        raise FlowError(f"openroad did not start: {error}") from error
+    if result.returncode != 0:
+        raise FlowError("the supply check failed:\n" + (result.stdout + result.stderr)[-2000:])
+    return read_supply_report(result.stdout)
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -186,6 +217,7 @@ def judge(work):
     folders = run_folders(work)
     check_flip_flops(folders["reports"] / "synth_stat.txt")
     check_hand_cells(folders["results"] / "6_final.v")
+    check_supplies(folders["results"] / "6_final.odb")
     return read_figures(folders["logs"])
 
 

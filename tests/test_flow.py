@@ -142,3 +142,26 @@ def test_statistics_without_cells_fail(tmp_path):
 def test_missing_statistics_fail(tmp_path):
     with pytest.raises(FlowError, match="missing"):
         run_flow.count_flip_flops(tmp_path / "synth_stat.txt")
+
+
+# ------------------------------------------------------------------------------
+# Supply pins
+# ------------------------------------------------------------------------------
+
+def test_clean_supplies():
+    assert run_flow.read_supply_report((CASES / "flow_supplies_clean.txt").read_text()) == 0
+
+
+def test_open_supply_pin_fails():
+    with pytest.raises(FlowError, match="1 supply pins .* delay_ph1/VDD"):
+        run_flow.read_supply_report((CASES / "flow_supplies_open.txt").read_text())
+
+
+def test_supply_report_without_count_fails():
+    with pytest.raises(FlowError, match="no count"):
+        run_flow.read_supply_report((CASES / "flow_supplies_garbled.txt").read_text())
+
+
+def test_missing_database_fails(tmp_path):
+    with pytest.raises(FlowError, match="missing"):
+        run_flow.check_supplies(tmp_path / "6_final.odb")
