@@ -9,8 +9,8 @@ SEARCH_WORKERS ?= 3
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 REBUILT        := build/rebuilt
 
-.PHONY: all tables search sizes logic rebuilt layout rules plot hold test pytest signoff \
-        crossings settle-worst clean
+.PHONY: all tables search sizes logic logic-flow logic-compare rebuilt layout rules plot hold \
+        test pytest signoff crossings settle-worst clean
 
 all: logic
 
@@ -41,6 +41,17 @@ rebuilt: layout
 	@mkdir -p $(REBUILT)
 	$(PYTHON) rtl/build_logic.py --output $(REBUILT)/sh_ctrl.spice
 	PLOT_OUTPUT=$(REBUILT)/core_layout.png klayout -zz -r layout/plot_core.py
+
+# ------------------------------------------------------------------------------
+# Stock OpenROAD flow of the logic (build/flow, never committed)
+# ------------------------------------------------------------------------------
+FLOW_WORK := build/flow
+
+logic-flow:
+	$(PYTHON) flow/run_flow.py --work $(FLOW_WORK) --cores 2
+
+logic-compare: logic-flow
+	$(PYTHON) flow/compare_netlists.py --routed $(FLOW_WORK)/results/ihp-sg13g2/sh_ctrl/base/6_final.v
 
 # ------------------------------------------------------------------------------
 # Layout of the OTA core (build/gds, never committed)
