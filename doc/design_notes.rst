@@ -279,6 +279,83 @@ not built and is listed. The two tm bits are also synchronised separately, so a 
 near a ck1 edge (01 to 10, 00 to 11) can pass through 00 or 11 for one period. The gating latches
 keep the phases whole in that case too.
 
+6.7 Stock OpenROAD flow
+-----------------------
+
+The logic is taken through the kit's stock OpenROAD flow by ``flow/run_flow.py`` (``make
+logic-flow``, or the bench ``flow``). Timing uses two corners (``CORNERS = slow fast``) on the
+kit's 1.08 V 125 C and 1.32 V -40 C Liberty, and synthesis uses the typical Liberty. The SDC sets
+ck1 and ck2 at 100 ns with 100 ps edges. ck2 rises half a period after ck1, and each clock falls
+1 ns before the other rises. Every output carries 0.3 pF, and a 5 % derate applies
+(``set_timing_derate -early 0.95`` and ``-late 1.05``). Paths from tm are false because tm enters
+a two-stage synchroniser, and paths from rst_n are false because reset asserts asynchronously and
+is released through reset_pipe. The ten phase outputs are false paths too, because they are the
+gated clocks themselves, and their order is checked by the logic bench and the transistor benches.
+The test outputs must settle within 49 ns of the ck1 edge that starts a mode. The core is 70 um
+square with OR_SEED 7. ``signoff sim signoff/sutor.toml flow --corner tt`` gave the figures of the
+table, in about 1 minute on 2 cores, and four runs gave the same figures.
+
+The table gives the flow's figures.
+
+==================  ==========  ============================================
+Figure              Value       Source
+==================  ==========  ============================================
+route violations    0           detailed routing, 16 after the first pass
+setup slack         47.794 ns   slow corner, test outputs against 49 ns
+hold slack          0.116 ns    fast corner, tm_meta to tm_sync
+==================  ==========  ============================================
+
+OpenSTA on 6_final.odb with its SPEF gave 47.794 ns of setup and 0.275 ns of hold slack at the
+slow corner and 48.495 and 0.116 ns at the fast corner, so the report's figures are in ns and are
+the worst of both corners. Without the derate the slow setup slack rises to 47.852 ns.
+
+6.8 Hand cells through placement and the clock tree
+---------------------------------------------------
+
+delay_ph1 and the 32 driver cells are set dont_touch before the floorplan, because global
+placement otherwise removes them. CTS is given ``-clk_nets ck1`` so that it never buffers the
+gated nets. It still stopped with ODB-0370, because drive_cp1.split sits on ck1 itself and the
+tree builder moves every load of ck1 onto a tree buffer. dont_touch is therefore lifted from that
+cell alone before CTS and set again after it, and timing repair after CTS runs in the post-CTS
+hook (``SKIP_CTS_REPAIR_TIMING = 1``), so the resizer never sees the cell unprotected. The gating
+cells stay free of dont_touch. In the first routed database the 66 supply pins of the 33 kept
+cells were on no net, because global_connect skips dont_touch cells (ODB-0383). The hook now joins
+VDD and VSS before it sets dont_touch, and the flow script fails when any supply pin of
+6_final.odb is off VDD or VSS.
+
+6.9 Routed netlist against the SPICE netlist
+--------------------------------------------
+
+The routed netlist and ``ip/sh_ctrl.spice`` come from the same RTL and contain the same eight
+flip-flops and the same 35 hand-instantiated cells. The routed netlist adds a clock tree on ck1
+(seven sg13g2_buf_4 and one sg13g2_buf_1 dummy load) and input buffers on rst_n, tm[0] and tm[1],
+and the flow resized the ph2_early gate from sg13g2_nor2b_1 to sg13g2_nor2b_2. The table lists
+the cells that differ.
+
+=====================  ==========  ======
+Cell                   SPICE       Routed
+=====================  ==========  ======
+sg13g2_buf_4           8           15
+sg13g2_buf_1           0           4
+sg13g2_nor2b_1         1           0
+sg13g2_nor2b_2         0           1
+all cells              47          58
+=====================  ==========  ======
+
+``flow/compare_netlists.py`` proves the two netlists equivalent in Yosys, and the flow bench runs
+it after the flow, so the bench fails when they differ. Flip-flops are paired by their RTL names,
+with reset_sync_n taken as reset_pipe[1]. The gating cell is modelled as in the kit's Verilog view
+(a latch open while CLK is low, ANDed with CLK), because its Liberty statetable cannot be read. The
+proof runs async2sync, equiv_make, ``equiv_simple -seq 8`` and ``equiv_induct -seq 8``, and proved
+all 36 points: the 16 outputs, the 8 flip-flops, the two gating latches and the shared internal
+nets. Three planted differences each failed the comparison: the wrong mode bit into gate_ck2,
+mode[1] one synchroniser stage short, and ph1 driven from the inverted net. ABC's dprove and pdr
+gave wrong answers on an AIGER miter with planted differences, so ABC is not used. The proof is
+logical only. The clock tree delays ck1 at gate_ck1 by 0.24 ns at the slow corner and 0.10 ns at
+the fast corner (no derate), so ph1e, ph1 and cp1 are that much later in the routed block than in
+the transistor benches, which simulate ``ip/sh_ctrl.spice``. ph2 and cp2 are not delayed. No
+transistor bench simulates the routed netlist, and this is listed.
+
 7 Benches
 =========
 
