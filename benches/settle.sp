@@ -37,7 +37,10 @@ vinn inn_src 0 pwl(0 {vdd/2+0.25} 75n {vdd/2+0.25} 75.1n {vdd/2-0.25}
 * ------------------------------------------------------------------------------
 * Run and settling times
 * ------------------------------------------------------------------------------
-.tran 0.1n 1500n 0 1n
+* The largest step is 0.1 ns. With 1 ns the integration error of the ringing
+* after the slew moved the last band crossing 4.6 ns late at tt, and 0.05 ns
+* gives the same time as 0.1 ns within 3 ps.
+.tran 0.1n 1500n 0 0.1n
 .control
 save v(outp) v(outn) v(ck2) v(vddd)
 run

@@ -515,6 +515,18 @@ common-mode feedback, the heavier load of the two phases that alternate in mode 
 and 54.98 deg with bench sources for the gates (sim, drawn cells extracted). Each corner costs 79
 to 95 s of CPU, of which about 60 s is the transient through reset.
 
+7.13 Settle bench time step
+---------------------------
+
+The settle bench ran with a largest step of 1 ns, as the other transient benches do. A run of
+the same deck with 0.1 ns gave 15.98 ns at tt against 20.55 ns, and one with 0.05 ns gave
+15.98 ns again (ngspice on the deck of ``signoff sim signoff/sutor.toml settle --corner tt``,
+the largest step changed by hand). The 1 ns steps damp and stretch the ringing after the slew, so
+the last crossing of the 0.5 mV band came 4.6 ns late. The settle bench now uses 0.1 ns. At
+ss_cold it gives 27.04 ns against 27.8 ns in run F (sim). The settling figures of run F and of
+``make settle-worst`` (section 11.2) were taken with 1 ns steps and are pessimistic by up to
+4.6 ns.
+
 8 Unmet rows
 ============
 
