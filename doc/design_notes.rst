@@ -525,7 +525,9 @@ the largest step changed by hand). The 1 ns steps damp and stretch the ringing a
 the last crossing of the 0.5 mV band came 4.6 ns late. The settle bench now uses 0.1 ns. At
 ss_cold it gives 27.04 ns against 27.8 ns in run F (sim). The settling figures of run F and of
 ``make settle-worst`` (section 11.2) were taken with 1 ns steps and are pessimistic by up to
-4.6 ns.
+4.6 ns. The held samples of the other benches are read after the output has settled, and
+are not moved by the step: the function bench at tt gave a held error of 0.1252 mV with
+0.1 ns against 0.1255 mV with 1 ns (same method), so those benches keep 1 ns.
 
 8 Unmet rows
 ============
