@@ -79,11 +79,33 @@ def sample_wave(time, value, instants, max_gap):
 # Spectrum
 # ------------------------------------------------------------------------------
 
+HARMONICS = 5
+
+
+def bin_power(samples):
+    """One-sided power of each bin from DC to Nyquist, in V^2."""
+    count = len(samples)
+    power = np.abs(np.fft.rfft(samples)) ** 2 / count ** 2
+    power[1:(count + 1) // 2] *= 2.0  # every bin but DC and Nyquist has a mirror
+    return power
+
+
+def folded(harmonic, fundamental, count):
+    """Bin of a harmonic after folding about Nyquist."""
+    k = (harmonic * fundamental) % count
+    return min(k, count - k)
+
+
+def fundamental_power(power, fundamental):
+    if power[fundamental] <= 0.0:
+        raise WaveError(f"the fundamental (bin {fundamental}) holds no power")
+    return power[fundamental]
+
+
 def sfdr(samples, fundamental):
     """(SFDR in dB, spur bin) of a coherent record with no window, DC excluded."""
     count = len(samples)
-    power = np.abs(np.fft.rfft(samples)) ** 2
-    power[1:(count + 1) // 2] *= 2.0  # one-sided: every bin but DC and Nyquist has a mirror
+    power = bin_power(samples)
     others = [k for k in range(1, count // 2 + 1) if k != fundamental]
     spur = max(others, key=lambda k: power[k])
     if power[fundamental] <= power[spur]:
@@ -92,6 +114,37 @@ def sfdr(samples, fundamental):
     if power[spur] == 0.0:
         raise WaveError("every bin but the fundamental is exactly zero, so the record is not a simulation")
     return 10.0 * math.log10(power[fundamental] / power[spur]), spur
+
+
+def sndr(samples, fundamental):
+    """Fundamental over every other bin together, DC excluded, in dB."""
+    power = bin_power(samples)
+    signal = fundamental_power(power, fundamental)
+    rest = power[1:].sum() - signal
+    if rest <= 0.0:
+        raise WaveError("every bin but the fundamental is exactly zero, so the record is not a simulation")
+    return 10.0 * math.log10(signal / rest)
+
+
+def noise_floor(samples, fundamental, harmonics=HARMONICS):
+    """Mean power of one bin relative to the fundamental (dBc per bin), leaving out
+    DC, the fundamental and its harmonics up to the given order."""
+    count = len(samples)
+    power = bin_power(samples)
+    signal = fundamental_power(power, fundamental)
+    tones = {0, fundamental} | {folded(h, fundamental, count) for h in range(2, harmonics + 1)}
+    rest = [power[k] for k in range(count // 2 + 1) if k not in tones]
+    floor = float(np.mean(rest))
+    if floor <= 0.0:
+        raise WaveError("the noise bins are exactly zero, so the record is not a simulation")
+    return 10.0 * math.log10(floor / signal)
+
+
+def spectrum_dbc(samples, fundamental):
+    """Power of every bin from DC to Nyquist relative to the fundamental, in dB."""
+    power = bin_power(samples)
+    signal = fundamental_power(power, fundamental)
+    return 10.0 * np.log10(np.maximum(power, signal * 1e-30) / signal)
 
 
 # ------------------------------------------------------------------------------

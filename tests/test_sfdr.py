@@ -166,3 +166,53 @@ def test_fundamental_below_a_spur_fails(tmp_path):
     assert done.returncode != 0
     assert "not the largest bin" in done.stderr
     assert "sfdr_db" not in figures
+
+
+# ------------------------------------------------------------------------------
+# SNDR and noise floor of a long record
+# ------------------------------------------------------------------------------
+
+def long_tone(bin_number, level_dbc, count=4096, phase=0.3):
+    n = np.arange(count)
+    return AMPLITUDE * 10 ** (level_dbc / 20) * np.sin(2 * np.pi * bin_number * n / count + phase)
+
+
+def test_sndr_of_one_spur():
+    script = load_script()
+    samples = long_tone(321, 0) + long_tone(1000, -70, phase=1.1)
+    assert script.sndr(samples, 321) == pytest.approx(70.0, abs=0.01)
+
+
+def test_sndr_adds_the_spurs():
+    # Two equal spurs hold twice the power of one, 3.01 dB more
+    script = load_script()
+    samples = long_tone(321, 0) + long_tone(1000, -70, phase=1.1) + long_tone(1500, -70, phase=0.2)
+    assert script.sndr(samples, 321) == pytest.approx(70.0 - 3.010, abs=0.01)
+
+
+def test_noise_floor_per_bin():
+    # One -70 dBc spur spread over the 2043 bins that are neither DC, the
+    # fundamental nor its harmonics 2 to 5
+    script = load_script()
+    samples = long_tone(321, 0) + long_tone(1000, -70, phase=1.1)
+    assert script.noise_floor(samples, 321) == pytest.approx(-70.0 - 10 * np.log10(2043), abs=0.01)
+
+
+def test_noise_floor_leaves_out_harmonics():
+    script = load_script()
+    samples = long_tone(321, 0) + long_tone(3 * 321, -40) + long_tone(1000, -70, phase=1.1)
+    assert script.noise_floor(samples, 321) == pytest.approx(-70.0 - 10 * np.log10(2043), abs=0.01)
+
+
+def test_spectrum_is_relative_to_the_fundamental():
+    script = load_script()
+    levels = script.spectrum_dbc(long_tone(321, 0) + long_tone(1000, -70, phase=1.1), 321)
+    assert len(levels) == 2049
+    assert levels[321] == pytest.approx(0.0, abs=1e-9)
+    assert levels[1000] == pytest.approx(-70.0, abs=0.01)
+
+
+def test_silent_record_fails():
+    script = load_script()
+    with pytest.raises(script.WaveError):
+        script.sndr(np.zeros(4096), 321)
