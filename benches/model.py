@@ -256,8 +256,25 @@ def block_deck(header, netlist, cells):
                      + circuit + [loop["tran"], ".control"] + control + [".endc", ".end", ""])
 
 
+# The settle bench's 1 ns largest step leaves the 160 MHz ringing of the hold
+# loop under-resolved, which lengthens the settling time (20.5 ns against 16.0 ns
+# at tt). The transistor step of this bench is run with 0.1 ns steps, at which
+# 0.05 ns steps and reltol=1e-4 agree within 0.01 ns.
+TRANSISTOR_MAX_STEP = "0.1n"
+
+
+def finer_tran(line, max_step):
+    """A .tran line with its largest step set, keeping step, stop and start."""
+    words = line.split()
+    if len(words) < 3 or words[0].lower() != ".tran" or "uic" in (word.lower() for word in words):
+        raise BenchError(f"unexpected transient line: {line!r}")
+    words = (words + ["0"])[:4] if len(words) < 4 else words[:4]
+    return " ".join(words + [max_step])
+
+
 def settle_deck(header, netlist, cells):
     settle = bench_parts(BENCHES / "settle.sp", cells)
+    settle["tran"] = finer_tran(settle["tran"], TRANSISTOR_MAX_STEP)
     control = (settle["save"] + ["run"] + settle["measure"] + settle["settle"] + settle["analysis"]
                + ["set wr_singlescale", "set wr_vecnames", f"wrdata {TRANSISTOR_FILE} vdiff v(ck2)"])
     return "\n".join(["Sutor model settle: the transistors' 1 V step, up and down",
