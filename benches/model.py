@@ -519,11 +519,13 @@ ICARUS_NOISE = "sorry: ifnone"
 def run_model(folder, parameters, record=0, step=0.01):
     """Compile and run the model testbench in folder; return the vvp output."""
     overrides = [f"-Psutor_sh_tb.{name}={value!r}" for name, value in parameters.items()]
+    if any("np." in word for word in overrides):
+        raise BenchError("a model parameter is not a plain number")
     overrides += [f"-Psutor_sh_tb.record={record}", f"-Psutor_sh_tb.step={step!r}"]
     if record:
         overrides += [f"-Psutor_sh_tb.record_bin={RECORD_BIN}", f"-Psutor_sh_tb.skip={RECORD_SKIP}",
                       f"-Psutor_sh_tb.amplitude={RECORD_AMPLITUDE!r}"]
-    image = Path(folder) / ("model_record.vvp" if record else "model_settle.vvp")
+    image = Path(folder).resolve() / ("model_record.vvp" if record else "model_settle.vvp")
     compile_command = ["iverilog", "-g2012", "-o", str(image), "-s", "sutor_sh_tb", *overrides,
                        str(MODEL_BENCH), str(MODEL_SOURCE)]
     done = subprocess.run(compile_command, cwd=folder, capture_output=True, text=True)
@@ -532,14 +534,30 @@ def run_model(folder, parameters, record=0, step=0.01):
     done = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
     if done.returncode != 0 or "$finish called" not in done.stdout + done.stderr:
         raise BenchError(f"vvp exited {done.returncode} without finishing: {done.stderr.strip()[:2000]}")
+    check_received(done.stdout, parameters)
     return done.stdout
+
+
+def check_received(output, parameters):
+    """Every parameter as the testbench printed it, because iverilog ignores an
+    override that it cannot read and keeps the default."""
+    received = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "parameter" and words[2] == "=":
+            received[words[1]] = float(words[3])
+    for name, value in parameters.items():
+        if name not in received:
+            raise BenchError(f"the model testbench did not print parameter {name}")
+        if not math.isclose(received[name], value, rel_tol=1e-9, abs_tol=1e-15):
+            raise BenchError(f"the model received {name} = {received[name]!r}, not {value!r}")
 
 
 def model_parameters(track, delay, slew, poles, zeros, gain_error, offset, noise):
     """Module parameters of sutor_sh, in V, ns and rad/ns."""
     parameters = {"track_held": float(track[0]), "track_jump": float(track[1]),
-                  "track_cubic": float(track[2]), "delay": delay * 1e9,
-                  "slew_rise": slew[0] * 1e-9, "slew_fall": slew[1] * 1e-9}
+                  "track_cubic": float(track[2]), "delay": float(delay) * 1e9,
+                  "slew_rise": float(slew[0]) * 1e-9, "slew_fall": float(slew[1]) * 1e-9}
     for number, pole in enumerate(poles, start=1):
         parameters[f"pole{number}_re"] = float(pole.real)
         parameters[f"pole{number}_im"] = float(pole.imag)

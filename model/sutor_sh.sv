@@ -52,6 +52,8 @@ module sutor_sh #(
   real z_im [0:1];
   real c_re [0:2];
   real c_im [0:2];
+  real q_re [0:2];
+  real q_im [0:2];
   real slope_peak;
 
   task automatic multiply(input real a_re, a_im, b_re, b_im, output real r_re, r_im);
@@ -80,6 +82,16 @@ module sutor_sh #(
     sum = 0.0;
     for (k = 0; k < 3; k = k + 1)
       sum = sum - $exp(p_re[k] * t) * (c_re[k] * $cos(p_im[k] * t) - c_im[k] * $sin(p_im[k] * t));
+    return sum;
+  endfunction
+
+  // Integral of g from 0 to t, with q_k = c_k / p_k
+  function automatic real error_integral(input real t);
+    real sum;
+    integer k;
+    sum = 0.0;
+    for (k = 0; k < 3; k = k + 1)
+      sum = sum - ($exp(p_re[k] * t) * (q_re[k] * $cos(p_im[k] * t) - q_im[k] * $sin(p_im[k] * t)) - q_re[k]);
     return sum;
   endfunction
 
@@ -123,6 +135,7 @@ module sutor_sh #(
           multiply(d_re, d_im, f_re, f_im, d_re, d_im);
         end
       divide(n_re, n_im, d_re, d_im, c_re[k], c_im[k]);
+      divide(c_re[k], c_im[k], p_re[k], p_im[k], q_re[k], q_im[k]);
     end
 
     // Steepest linear slope, which ends the slewing
@@ -153,44 +166,42 @@ module sutor_sh #(
   // ----------------------------------------------------------------------------
   // Hold phase
   // ----------------------------------------------------------------------------
-  // The output waits for the flip switches, slews until the linear response
-  // would need no more than the slew rate, and then settles as the closed loop.
+  // The output waits for the flip switches. A step whose linear response would
+  // need more than the slew rate is taken as a ramp at the slew rate, which the
+  // closed loop then follows, so the output leaves the slewing with the speed
+  // and lag that the loop gives it. A smaller step settles as the closed loop.
   integer seed;
   real    final_value;
   real    start_error;
-  real    linear_error;
-  real    slew_time;
+  real    ramp_time;
   real    hold_start;
 
   initial seed = noise_seed;
 
   function automatic real hold_error(input real t);
-    real rate, after;
-    rate = (start_error > 0.0) ? slew_fall : slew_rise;
+    real after;
     if (t < delay)
       return start_error;
     after = t - delay;
-    if (after < slew_time)
-      return start_error - ((start_error > 0.0) ? rate : -rate) * after;
-    return linear_error * error_shape(after - slew_time);
+    if (ramp_time == 0.0)
+      return start_error * error_shape(after);
+    if (after < ramp_time)
+      return start_error * (1.0 - (after - error_integral(after)) / ramp_time);
+    return start_error * (error_integral(after) - error_integral(after - ramp_time)) / ramp_time;
   endfunction
 
   always @(posedge ck2) begin : hold
-    real rate, limit;
+    real rate;
     hold_start  = $realtime;
     final_value = (1.0 - gain_error) * sampled + offset
                   + noise_rms * $dist_normal(seed, 0, 1000000) / 1.0e6;
     start_error = vout - final_value;
 
-    rate  = (start_error > 0.0) ? slew_fall : slew_rise;
-    limit = rate / slope_peak;
-    if ($abs(start_error) > limit) begin
-      slew_time    = ($abs(start_error) - limit) / rate;
-      linear_error = (start_error > 0.0) ? limit : -limit;
-    end else begin
-      slew_time    = 0.0;
-      linear_error = start_error;
-    end
+    rate = (start_error > 0.0) ? slew_fall : slew_rise;
+    if ($abs(start_error) * slope_peak > rate)
+      ramp_time = $abs(start_error) / rate;
+    else
+      ramp_time = 0.0;
 
     while (ck2) begin
       vout = final_value + hold_error($realtime - hold_start);

@@ -102,6 +102,32 @@ module sutor_sh_tb #(
     end
 
   // ----------------------------------------------------------------------------
+  // Parameters as received
+  // ----------------------------------------------------------------------------
+  initial begin
+    $display("parameter track_held = %.15e", track_held);
+    $display("parameter track_jump = %.15e", track_jump);
+    $display("parameter track_cubic = %.15e", track_cubic);
+    $display("parameter delay = %.15e", delay);
+    $display("parameter slew_rise = %.15e", slew_rise);
+    $display("parameter slew_fall = %.15e", slew_fall);
+    $display("parameter pole1_re = %.15e", pole1_re);
+    $display("parameter pole1_im = %.15e", pole1_im);
+    $display("parameter pole2_re = %.15e", pole2_re);
+    $display("parameter pole2_im = %.15e", pole2_im);
+    $display("parameter pole3_re = %.15e", pole3_re);
+    $display("parameter pole3_im = %.15e", pole3_im);
+    $display("parameter zero1_re = %.15e", zero1_re);
+    $display("parameter zero1_im = %.15e", zero1_im);
+    $display("parameter zero2_re = %.15e", zero2_re);
+    $display("parameter zero2_im = %.15e", zero2_im);
+    $display("parameter gain_error = %.15e", gain_error);
+    $display("parameter offset = %.15e", offset);
+    $display("parameter noise_rms = %.15e", noise_rms);
+    $display("parameter noise_seed = %0d", noise_seed);
+  end
+
+  // ----------------------------------------------------------------------------
   // Stimulus
   // ----------------------------------------------------------------------------
   initial begin : stimulus

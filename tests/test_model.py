@@ -204,10 +204,12 @@ def test_icarus_first_order_settles_in_7_60_time_constants(tmp_path):
 
 
 def test_icarus_slewing_then_first_order(tmp_path):
-    # 0.1 V/ns slews until 0.2 V of error is left (0.1 V/ns times 2 ns), which
-    # takes 8 ns, and settles in ln(0.2 / 0.5 mV) = 5.99 time constants after it
+    # A 1 V step at 0.1 V/ns ramps for 10 ns. A first-order loop follows the ramp
+    # tau behind, and its error after the ramp is (tau / T) (1 - exp(-T / tau))
+    # exp(-(t - T) / tau) of the step.
     (worst, up, down, _), _ = icarus_settling(tmp_path, slew_rise=0.1, slew_fall=0.1)
-    expected = 8e-9 + 2e-9 * math.log(0.2 / 5e-4)
+    ramp, tau = 10e-9, 2e-9
+    expected = ramp + tau * math.log(tau / ramp * (1 - math.exp(-ramp / tau)) / 5e-4)
     assert up == pytest.approx(expected, abs=0.03e-9)
     assert down == pytest.approx(expected, abs=0.03e-9)
 
@@ -229,3 +231,9 @@ def test_icarus_record_noise_sets_the_floor(tmp_path):
     assert floor_db == pytest.approx(-50.06 - 10 * math.log10(2048), abs=0.3)
     # The largest of 2047 noise bins lies about 9 dB over their mean
     assert 20 < sfdr_db - sndr_db < 30
+
+
+def test_icarus_override_that_is_not_read_fails(tmp_path):
+    assert shutil.which("iverilog"), "the model tests need iverilog"
+    with pytest.raises(model.BenchError, match="received slew_rise"):
+        model.check_received("parameter slew_rise = 2.000000000000000e-01\n", {"slew_rise": 0.1})
