@@ -7,7 +7,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -29,7 +28,6 @@ FINAL_DELAY = 400e-9
 
 # Sample timing of the 10 MHz clocks
 PERIOD = 100e-9
-HOLD_TIME = 49e-9
 SAMPLE_DELAY = 48e-9
 
 # 4096-point record
@@ -513,7 +511,6 @@ def sort_roots(roots):
 
 SETTLE_WAVE = "model_settle_wave.txt"
 SAMPLES_FILE = "model_samples.txt"
-ICARUS_NOISE = "sorry: ifnone"
 
 
 def run_model(folder, parameters, record=0, step=0.01):
