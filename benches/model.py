@@ -216,7 +216,7 @@ OPEN_LOOP_1MEG = [
 ]
 
 
-def block_deck(header, netlist, cells):
+def block_deck(header, netlist, cells, supplies):
     loop = bench_parts(BENCHES / "loop.sp", cells)
     openloop = bench_parts(BENCHES / "openloop.sp", cells)
     noise = bench_parts(BENCHES / "noise.sp", cells)
@@ -242,7 +242,8 @@ def block_deck(header, netlist, cells):
     loop_analysis = insert_after(loop["analysis"], r"print\s+pm_deg\b",
                                  [f"wrdata {LOOP_FILE} gain"], "loop.sp")
     control = (loop["save"] + openloop["save"] + noise["save"]
-               + ["save v(ck2) v(ph2) v(inp) v(inn)", "run",
+               + ["save v(ck2) v(ph2) v(inp) v(inn) v(vdda)", "run",
+                  "meas tran block_supply find v(vdda) at=10n",
                   "set wr_singlescale", "set wr_vecnames",
                   f"wrdata {TRACK_FILE} v(outp)-v(outn) v(inp)-v(inn) v(ck2) v(ph2)"]
                + loop["measure"] + openloop["measure"] + noise["measure"]
@@ -251,13 +252,11 @@ def block_deck(header, netlist, cells):
                + openloop["analysis"] + OPEN_LOOP_1MEG + ["setplot $operating_plot"] + loop_analysis)
     return "\n".join(["Sutor model blocks: parameters of the real-number model",
                       f".include {header}", f".include {netlist}"]
-                     + circuit + [loop["tran"], ".control"] + control + [".endc", ".end", ""])
+                     + circuit + supplies + [loop["tran"], ".control"] + control + [".endc", ".end", ""])
 
 
-# The settle bench's 1 ns largest step leaves the 160 MHz ringing of the hold
-# loop under-resolved, which lengthens the settling time (20.5 ns against 16.0 ns
-# at tt). The transistor step of this bench is run with 0.1 ns steps, at which
-# 0.05 ns steps and reltol=1e-4 agree within 0.01 ns.
+# The transistor step must resolve the hold loop's ringing, so its largest step
+# is held at 0.1 ns, as in the settle bench, whatever that bench's .tran says.
 TRANSISTOR_MAX_STEP = "0.1n"
 
 
@@ -270,14 +269,14 @@ def finer_tran(line, max_step):
     return " ".join(words + [max_step])
 
 
-def settle_deck(header, netlist, cells):
+def settle_deck(header, netlist, cells, supplies):
     settle = bench_parts(BENCHES / "settle.sp", cells)
     settle["tran"] = finer_tran(settle["tran"], TRANSISTOR_MAX_STEP)
     control = (settle["save"] + ["run"] + settle["measure"] + settle["settle"] + settle["analysis"]
                + ["set wr_singlescale", "set wr_vecnames", f"wrdata {TRANSISTOR_FILE} vdiff v(ck2)"])
     return "\n".join(["Sutor model settle: the transistors' 1 V step, up and down",
                       f".include {header}", f".include {netlist}"]
-                     + settle["netlist"] + [settle["tran"], ".control"] + control + [".endc", ".end", ""])
+                     + settle["netlist"] + supplies + [settle["tran"], ".control"] + control + [".endc", ".end", ""])
 
 
 def run_ngspice(folder, name, text):
@@ -620,7 +619,7 @@ BLOCK_FIGURES = ("op_check_mv", "outp_settled", "outn_settled", "pm_deg", "gain_
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
@@ -628,13 +627,25 @@ def environment():
     for path in (header, netlist):
         if not path.is_file():
             raise BenchError(f"{path}: no such file")
-    return header, netlist, folder, float(os.environ["SIGNOFF_VDDD"])
+    return header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
 
 
-def block_parameters(folder, header, netlist, cells, supply):
-    text = block_deck(header, netlist, cells)
+def corner_supplies(analog, logic):
+    """Parameter lines that set the corner's supplies after the benches' own defaults."""
+    return [f".param vdd={analog:.6g}", f".param vddd={logic:.6g}"]
+
+
+def check_supply(read, expected, source):
+    if abs(read - expected) > 1e-3:
+        raise BenchError(f"{source}: the supply reads {read:.4f} V, not the corner's {expected:.4f} V")
+
+
+def block_parameters(folder, header, netlist, cells, analog, supply):
+    text = block_deck(header, netlist, cells, corner_supplies(analog, supply))
     log = run_ngspice(folder, "model_blocks", text)
     values = figures(log)
+    (block_supply,) = need(values, ("block_supply",), "model_blocks.log")
+    check_supply(block_supply, analog, "model_blocks.log")
     (op_check, outp, outn, pm, gain_db, open_1meg_db, noise_uv, hold_uv, sampled_uv) = need(
         values, BLOCK_FIGURES, "model_blocks.log")
 
@@ -660,9 +671,10 @@ def block_parameters(folder, header, netlist, cells, supply):
     }
 
 
-def transistor_settling(folder, header, netlist, cells, supply):
-    log = run_ngspice(folder, "model_settle", settle_deck(header, netlist, cells))
-    (printed,) = need(figures(log), ("t_settle_ns",), "model_settle.log")
+def transistor_settling(folder, header, netlist, cells, analog, supply):
+    log = run_ngspice(folder, "model_settle", settle_deck(header, netlist, cells, corner_supplies(analog, supply)))
+    (printed, read_supply) = need(figures(log), ("t_settle_ns", "supply"), "model_settle.log")
+    check_supply(read_supply, supply, "model_settle.log")
     wave = read_columns(folder / TRANSISTOR_FILE, 3)
     time, vdiff, clock = wave.T
     worst, up, down, edges = step_settling(time, vdiff, clock, supply)
@@ -709,18 +721,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Real-number model against the transistors at one corner.")
     parser.parse_args(argv)
     try:
-        header, netlist, folder, supply = environment()
+        header, netlist, folder, analog, supply = environment()
         cells = netlist_cells(netlist)
         absent = [cell for cell in CELLS if cell not in cells]
         if absent:
             raise BenchError(f"the signoff netlist lacks {', '.join(absent)}")
 
-        blocks = block_parameters(folder, header, netlist, cells, supply)
+        blocks = block_parameters(folder, header, netlist, cells, analog, supply)
         parameters = model_parameters(blocks["track"], blocks["delay"], blocks["slew"], blocks["poles"],
                                       blocks["zeros"], blocks["gain_error"], blocks["offset"], blocks["noise"])
         write_parameters(folder / "model_parameters.txt", parameters)
 
-        transistor_run = transistor_settling(folder, header, netlist, cells, supply)
+        transistor_run = transistor_settling(folder, header, netlist, cells, analog, supply)
         model_run = model_settling(folder, parameters)
         write_settle_plot(folder / "model_settle.txt", model_run, transistor_run)
 

@@ -174,11 +174,28 @@ def test_listed_cells_and_kit_cells_are_dropped(tmp_path):
 
 
 def test_block_deck_reads_the_benches():
-    text = model.block_deck(Path("header.spice"), Path("cells.spice"), set(model.CELLS))
+    supplies = model.corner_supplies(1.08, 1.08)
+    text = model.block_deck(Path("header.spice"), Path("cells.spice"), set(model.CELLS), supplies)
     assert text.count("\nrun\n") == 1
     assert "wrdata model_loop_gain.txt gain" in text
     assert "noise v(outp,outn)" in text
     assert "meas ac gain_db" in text
+
+
+def test_corner_supplies_follow_the_benches_own():
+    # the benches set vdd=1.2 themselves, and the last .param wins in ngspice
+    supplies = model.corner_supplies(1.08, 1.32)
+    for deck in (model.block_deck, model.settle_deck):
+        lines = deck(Path("header.spice"), Path("cells.spice"), set(model.CELLS), supplies).splitlines()
+        own = max(i for i, line in enumerate(lines) if line.startswith(".param vdd=1.2"))
+        assert lines.index(".param vdd=1.08") > own
+        assert lines.index(".param vddd=1.32") > own
+
+
+def test_supply_off_the_corner_fails():
+    model.check_supply(1.0801, 1.08, "deck")
+    with pytest.raises(model.BenchError):
+        model.check_supply(1.2, 1.08, "deck")
 
 
 # ------------------------------------------------------------------------------
