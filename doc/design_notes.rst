@@ -857,3 +857,70 @@ Every corner settles within the 40 ns of the row, and ss_cold keeps 10 ns of mar
 stage-1 reset switch in track that the plan keeps as an option was not added. Against the settle
 bench without mismatch (run F) the largest offset adds 1.3 ns at tt and 2.1 ns at ss_cold.
 
+
+These runs used the settle bench's earlier 1 ns largest step (section 7.13), so their times are
+pessimistic by up to about 4.6 ns. They were not run again with 0.1 ns.
+
+12 Real-number model
+====================
+
+12.1 Parameters and agreement
+-----------------------------
+
+The bench ``model`` (``benches/model.py``) builds one ngspice deck at the corner from the hold
+configuration of the loop, open-loop and noise benches, with the kit's models and cells from the
+sign-off's header and netlist. A series of held levels and a 1 V slew step injected at the OTA's
+inputs give the track-phase jump (fitted as a cubic of the jump over five tracks), the slew rate
+and the delay from ck2 to ph2. Three poles and two zeros are fitted to T/(1 + T) of the loop
+bench's loop gain between 0.1 and 500 MHz (rms error at most 3 %). The gain error comes from the
+DC gain and the feedback factor (the loop gain over the open-loop gain at 1 MHz), the offset from
+the held outputs, and the noise from the noise bench's method at the corner's own temperature.
+The bench then runs the settle bench's deck at the same corner, and the model in Icarus on the
+settle row's input sequence and on a 4096-point coherent sine (bin 321, 0.9 Vpp). No parameter
+is taken from the transistor step that the model is compared with.
+
+12.2 Restart from rest
+----------------------
+
+The first model slewed at a constant rate until the remaining error fell to the slew rate over
+the steepest slope of the closed-loop step response, and then settled from rest as that response.
+Against the converged transistor step it missed by 9.7 % at tt, 11.9 % at ss_hot and 35 % at
+ss_cold. The transistor output keeps slewing down to a few hundred millivolts of error and then
+slows smoothly, which a restart from rest cannot follow. The model now feeds the closed loop a ramp
+at the measured slew rate, so the output leaves the slewing with the lag that the loop gives it,
+and the error after the ramp is a closed-form difference of the integrated step error.
+
+12.3 Parameters lost on the way to Icarus
+-----------------------------------------
+
+The slew rates were first passed to iverilog as numpy representations (``np.float64(...)``),
+which it ignored without a message, so the model kept its default of 0.2 V/ns. The bench now
+passes plain numbers and checks every parameter that the testbench prints back.
+
+12.4 Decks at the wrong supply
+------------------------------
+
+The bench's decks took the benches' own ``.param vdd=1.2 vddd=1.2`` after the sign-off header's
+corner values, and the last ``.param`` wins in ngspice, so every corner was simulated at 1.2 V.
+At ss_cold the transistor step settled in 23.7 ns instead of the settle bench's 27.0 ns. The decks
+now set the corner's supplies after the benches' lines, and the bench fails when the supply that a
+deck reads is more than 1 mV off the corner's. The figures below come from
+``signoff sim signoff/sutor.toml model --corner CORNER`` at each corner after this fix.
+
+The table gives the model's settling time against the transistors'.
+
+========  ===============  ====================  ===========  =========  =========
+corner    model (ns)       transistors (ns)      error (%)    SFDR (dB)  SNDR (dB)
+========  ===============  ====================  ===========  =========  =========
+tt        15.46            15.98                 3.25         84.2       59.6
+ss_hot    16.31            16.24                 0.46         83.5       58.9
+ss_cold   25.10            27.04                 7.17         85.8       61.2
+ff_cold   15.55            15.05                 3.29         84.6       60.0
+========  ===============  ====================  ===========  =========  =========
+
+Most of the remaining error at ss_cold is a slow tail of the transistors without ringing, which
+the third-order model does not carry. The poles moved little with the held level: at +0.5 V (tt)
+they were -0.797 and -0.624 +- 1.019j rad/ns, against -0.802 and -0.619 +- 1.038j at zero. The
+model has no static nonlinearity, so its SFDR is set by its noise, not by distortion, and says
+nothing about the switches' distortion that limits the transistors at ss_cold. Each corner took
+about 4 minutes of one core, of which the transistor step takes about 2 to 3.
