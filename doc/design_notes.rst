@@ -924,3 +924,26 @@ they were -0.797 and -0.624 +- 1.019j rad/ns, against -0.802 and -0.619 +- 1.038
 model has no static nonlinearity, so its SFDR is set by its noise, not by distortion, and says
 nothing about the switches' distortion that limits the transistors at ss_cold. Each corner took
 about 4 minutes of one core, of which the transistor step takes about 2 to 3.
+
+12.5 Planted fault on the model
+-------------------------------
+
+The circuit fault on the model must move a figure of the model so that a model row fails, while
+every row passes without it. Four slips in the schematic blocks were tried at tt first, each in a
+scratch copy with ``signoff sim signoff/sutor.toml model --corner tt`` (before the supply fix of
+section 12.4, so at 1.2 V), and none made a model row fail.
+
+* Both sampling capacitors typed 2.5765 um long (0.1 pF): beta fell from 0.961 to 0.717, the model
+  gave 20.70 ns against the transistors' 20.00 ns, and the noise rose from 336 to 443 uVrms.
+* S3 at a tenth of its width: 19.69 ns against 18.63 ns.
+* S3's PMOS gates on ph2 instead of ph2b: the offset became 49.3 mV, and the model gave 16.29 ns
+  against 14.76 ns, an error of 10.3 %, too close to the row's 10 % to serve as a test.
+* The pad routes' PMOS gates on tmo, which leaves the routes closed in normal operation: 16.58 ns
+  against 16.83 ns.
+
+The planted fault cm1_double_area draws both Cm1 capacitors at twice their area (39.6 um squares),
+as if the capacitance of both halves had been given to each. Its layout still passes DRC and LVS
+(``signoff run signoff/core.toml --only drc,lvs`` on the copy). The model bench on the copy gave
+35.29 ns for the model against 36.12 ns for the transistors at tt, and 51.73 ns against 56.80 ns
+at ss_cold, so the model follows the fault (8.9 % apart) and the row model_settle_time (the
+settling row's 40 ns on the model's figure) fails at ss_cold.
