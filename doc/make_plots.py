@@ -49,12 +49,12 @@ def read_columns(path, count):
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("#"):
             continue
         try:
             values = [float(word) for word in words]
         except ValueError:
-            if number == 1:
+            if not rows:
                 continue
             raise PlotError(f"{path}, line {number}: not a number: {line.strip()!r}") from None
         if len(values) < count:
@@ -110,10 +110,15 @@ def plot_settling(spec, output, run):
     window = (time >= edge - 5e-9) & (time <= edge + 60e-9)
     since = (time[window] - edge) * 1e9
     figure, (upper, lower) = plt.subplots(1, 2, figsize=SIZE)
-    upper.plot(since, vdiff[window], color="C0")
+    # The model bench keeps its worst step, for the model and the transistors alike
+    model_time, model_out, transistor_out = read_columns(
+        run_folder(spec, "model", corner) / "model_settle.txt", 3)
+    upper.plot(model_time, transistor_out, color="C0", label="transistors")
+    upper.plot(model_time, model_out, color="C3", linestyle="--", label="model")
+    upper.legend(fontsize=7)
     upper.set_xlabel("time from ck2 rising (ns)")
     upper.set_ylabel("differential output (V)")
-    upper.set_title(f"1 V held step, {corner}", fontsize=9)
+    upper.set_title(f"worst 1 V held step, {corner}", fontsize=9)
     upper.grid(alpha=0.3)
 
     error_mv = 1e3 * (vdiff[window] - final)
@@ -124,7 +129,7 @@ def plot_settling(spec, output, run):
     lower.set_ylim(-3, 3)
     lower.set_xlabel("time from ck2 rising (ns)")
     lower.set_ylabel("error from final value (mV)")
-    lower.set_title(f"0.05 % band, settled at {times[corner]:.1f} ns", fontsize=9)
+    lower.set_title(f"rising step, settled at {times[corner]:.1f} ns", fontsize=9)
     lower.grid(alpha=0.3)
     save(figure, output / "settling.png", run)
 
@@ -175,14 +180,14 @@ def plot_noise(spec, output, run):
 def plot_model_spectrum(spec, output, run, corner):
     folder = run_folder(spec, "model", corner)
     bins, level = read_columns(folder / "model_spectrum.txt", 2)
-    log = folder / "run.log"
+    log = folder / "command.log"
     sfdr = read_figure(log, "sfdr_db")
     sndr = read_figure(log, "sndr_db")
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(bins, level, color="C0", linewidth=0.7)
     axis.set_xlim(0, bins.max())
     axis.set_xlabel("bin of 4096 (10 MS/s)")
-    axis.set_ylabel("power (dB)")
+    axis.set_ylabel("power (dBc)")
     axis.set_title(f"real-number model, {corner}: SFDR {sfdr:.1f} dB, SNDR {sndr:.1f} dB", fontsize=9)
     axis.grid(alpha=0.3)
     save(figure, output / "model_spectrum.png", run)

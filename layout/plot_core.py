@@ -60,4 +60,4 @@ def label():
 combine()
 draw()
 label()
-print(f"{PICTURE.relative_to(ROOT)}: {PICTURE.stat().st_size // 1024} kB")
+print(f"{PICTURE}: {PICTURE.stat().st_size // 1024} kB")
