@@ -114,3 +114,483 @@ takes vcmi as its reference, because the OTA's inputs then sit at its output com
 In modes 01 and 11 the loop settles at outp - outn = -Vos. The pad routes are crossed (outn to
 atp, outp to atn) through 1.5 kohm rppd resistors, so the tester reads V(atp) - V(atn) = +Vos, and
 the pads' current does not flow in the feedback path.
+
+4 Timing
+========
+
+The IP takes two non-overlapping clocks from the ADC's clock generator. The control block makes the
+switch phases from them, so that the top-plate switch S2 opens before the input switch S1
+(bottom-plate sampling) and the flip switch S3 never conducts while S1 does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - parameter
+     - value
+     - note
+   * - clock frequency (ck1, ck2)
+     - 10 MHz
+     - 100 ns period, each clock high for about 49 ns
+   * - non-overlap of ck1 and ck2
+     - 1 ns or more
+     - both edges
+   * - clock edges (10 to 90 %)
+     - 100 ps
+     - through 100 ohm
+   * - ph1e to ph1
+     - 0.25 ns or more
+     - kit delay cell sg13g2_dlygate4sd3 (at ff_cold, the shortest case)
+   * - ph2 rising
+     - after ph1 has fallen
+     - ph2 is ck2 gated by the complement of the driven ph1
+   * - held sample
+     - 1 ns before the end of ck2
+     - the instant at which every held-output row is read
+   * - test-mode latency
+     - two ck1 rising edges
+     - tm is sampled at a ck1 rise and takes effect at the second rise after it
+   * - reset
+     - asynchronous assertion
+     - rst_n low forces mode 00; release passes two ck1 rising edges
+
+cp1 and cp2, the phases of the common-mode loops, follow ck1 and ck2 in every mode. In modes 01
+and 11 the clock-gating cells stop ph1e, ph1 and ph2 on a whole phase, so a mode change never
+cuts a phase short.
+
+5 Electrical characteristics
+============================
+
+Every figure of this section comes from run G, ``.ci/run`` on a clean clone at commit 1a0399d,
+whose ``signoff run signoff/sutor.toml -j 8`` simulated the whole IP in ngspice at the four corners
+of the table below. The source column says what was simulated.
+
+* extracted: sh_ota, sh_cmfb and sh_bias from their drawn layout (capacitance only), with the flip
+  network, the test multiplexer and the logic from their netlists with estimated wire loads. The
+  sign-off report calls these figures "on the schematic", because part of the circuit is still a
+  schematic.
+* schematic: only blocks that are not drawn.
+* model: the real-number model of section 6, with its parameters from block benches of the same
+  corner.
+
+The corners are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 15 40
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - resistors, capacitors
+   * - tt
+     - typical
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - slow
+     - 1.08 V
+     - 125 C
+     - worst case
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - -40 C
+     - worst case
+   * - ff_cold
+     - fast
+     - 1.32 V
+     - -40 C
+     - best case
+
+The inputs are driven through 50 ohm, the clocks through 100 ohm with 100 ps edges, and each
+output carries 1 pF. The table gives each row of the specification with its limit and its figure
+at each corner. Rows marked "tt only" are specified at the typical corner, and the noise row at
+125 C with each corner's process and supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 9 9 9 9 11 12
+
+   * - row
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - source
+     - status
+   * - held error (mV)
+     - <= 1.0
+     - 0.125
+     - 0.687
+     - 0.107
+     - 0.078
+     - extracted
+     - met
+   * - settling to 0.05 % of a 1 V step (ns)
+     - <= 40
+     - 15.98
+     - 16.24
+     - 27.04
+     - 15.05
+     - extracted
+     - met
+   * - settling, stretch goal (ns)
+     - <= 30
+     - 15.98
+     - 16.24
+     - 27.04
+     - 15.05
+     - extracted
+     - met
+   * - hold-loop phase margin (deg)
+     - >= 55
+     - 62.9
+     - 64.5
+     - 63.6
+     - 61.1
+     - extracted
+     - met
+   * - common-mode loops' phase margin (deg)
+     - >= 45
+     - 91.6
+     - 91.9
+     - 92.7
+     - 90.7
+     - extracted
+     - met
+   * - bias start-up from zero (us)
+     - <= 10
+     - 0.80
+     - 0.91
+     - 0.84
+     - 0.78
+     - extracted
+     - met
+   * - open-loop DC gain (dB)
+     - >= 70
+     - 73.5
+     - 65.0
+     - 75.4
+     - 77.5
+     - extracted
+     - missed at ss_hot
+   * - SFDR, 64 held samples at 781.25 kHz (dB)
+     - >= 60
+     - 86.7
+     - 76.6
+     - 66.3
+     - 100.2
+     - extracted
+     - met
+   * - held-output noise at 125 C, estimate (uVrms)
+     - <= 300
+     - 384
+     - 364
+     - 364
+     - 409
+     - extracted
+     - missed
+   * - power, tt only (mW)
+     - <= 3.6
+     - 2.57
+     -
+     -
+     -
+     - extracted
+     - met
+   * - offset read error, worst of 20 samples (mV)
+     - <= 0.3
+     - 0.044
+     - 0.238
+     - 0.161
+     - 0.017
+     - extracted
+     - met
+   * - offset sigma, stretch goal, tt only (mV)
+     - <= 2
+     - 2.01
+     -
+     -
+     -
+     - extracted
+     - missed
+   * - model settling against the transistors (%)
+     - <= 10
+     - 3.25
+     - 0.46
+     - 7.17
+     - 3.29
+     - model, extracted
+     - met
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis: the sampled
+2kT/Cs of both sides, taken from the capacitors' value at the corner and 125 C, plus the
+differential output noise of the hold configuration from ``.noise`` (1 kHz to 10 GHz), plus the
+shot noise of the leakage into the floating top plates over one hold. At tt these parts are
+104.8, 369.7 and 4.2 uVrms. The OTA's own devices give most of the hold part (design notes,
+section 8.1).
+
+The project adds rows of its own, which the table gives in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 9 9 9 9 11 12
+
+   * - row
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - source
+     - status
+   * - S1 on-resistance over 0.29 to 0.79 V (ohm)
+     - <= 150
+     - 124
+     - 228
+     - 554
+     - 67
+     - schematic
+     - missed at ss_hot and ss_cold
+   * - S2 on-resistance at vcmi (ohm)
+     - <= 2000
+     - 525
+     - 727
+     - 1576
+     - 313
+     - schematic
+     - met
+   * - S3 on-resistance over 0.29 to 0.79 V (ohm)
+     - <= 450
+     - 219
+     - 408
+     - 968
+     - 118
+     - schematic
+     - missed at ss_cold
+   * - test-mode loop phase margin (deg)
+     - >= 45
+     - 56.2
+     - 60.4
+     - 47.6
+     - 53.1
+     - extracted
+     - met
+   * - bias read error at atb (%)
+     - <= 5
+     - 0.16
+     - 1.14
+     - 1.28
+     - 1.59
+     - extracted
+     - met
+   * - stage-2 pair Vds over Vdsat (mV)
+     - >= 0
+     - 312
+     - 57.1
+     - 265
+     - 535
+     - extracted
+     - met
+   * - model settling time (ns)
+     - <= 40
+     - 15.46
+     - 16.31
+     - 25.10
+     - 15.55
+     - model
+     - met
+   * - model SFDR, 4096 samples (dB)
+     - >= 60
+     - 84.2
+     - 83.5
+     - 85.8
+     - 84.6
+     - model
+     - met
+
+Three more project rows hold the operating point of the small-signal benches to that of their
+transient within 5 mV. The worst was 2.51 mV (noise bench, ff_cold at 125 C).
+
+6 Real-number model
+===================
+
+The real-number model (``model/sutor_sh.sv``, Icarus) carries the records that are too long for
+transistors. Each held sample follows the track-phase jump of the open OTA, a slew-limited ramp
+at the measured slew rate, and third-order linear settling in closed form from the closed-loop
+poles and zeros, with the closed-loop gain error, the offset and seeded Gaussian noise added. The
+model bench takes its parameters at each corner from block benches of the same run and compares
+the model's 0.05 % settling time with the transistors' on the settle row's step. The table gives
+the parameters and the model's figures from run G. The spectrum is that of 4096 held samples of a
+0.9 Vpp sine at bin 321 (783.7 kHz), and the noise floor is per bin, relative to the fundamental.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - slew rate, rising (V/us)
+     - 165
+     - 160
+     - 96
+     - 181
+   * - DC gain (dB)
+     - 73.5
+     - 65.0
+     - 75.4
+     - 77.5
+   * - feedback factor
+     - 0.961
+     - 0.961
+     - 0.962
+     - 0.962
+   * - noise used by the model, corner temperature (uVrms)
+     - 336
+     - 363
+     - 280
+     - 322
+   * - model settling time (ns)
+     - 15.46
+     - 16.31
+     - 25.10
+     - 15.55
+   * - transistor settling time (ns)
+     - 15.98
+     - 16.24
+     - 27.04
+     - 15.05
+   * - SFDR (dB)
+     - 84.2
+     - 83.5
+     - 85.8
+     - 84.6
+   * - SNDR (dB)
+     - 59.6
+     - 58.9
+     - 61.2
+     - 60.0
+   * - noise floor per bin (dBc)
+     - -92.7
+     - -92.0
+     - -94.3
+     - -93.1
+
+The model has no static nonlinearity, so its SFDR is set by its noise and does not show the
+switches' distortion, which limits the 64-sample SFDR of the transistors at ss_cold (66.3 dB). Its
+SNDR follows the noise, which the model takes at the corner's own temperature.
+
+7 Logic
+=======
+
+The control block (``rtl/sh_ctrl.sv``) holds eight flip-flops and 35 kit cells placed by hand: two
+clock-gating cells, the delay cell of ph1 and four cells in each of the eight switch drivers. The
+transistor benches simulate its kit-cell netlist ``ip/sh_ctrl.spice``, built by Yosys. The table
+gives the logic's own checks from run G.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - check
+     - figure
+     - limit
+   * - self-checking bench against the reference model, failed checks
+     - 0
+     - 0 (1417 ck1 periods)
+   * - reset test in Icarus, outputs unknown after reset
+     - 0
+     - 0
+   * - stock OpenROAD flow, violations after detailed routing
+     - 0
+     - 0
+   * - worst setup slack, slow and fast corners, 5 % derate (ns)
+     - 47.79
+     - 0 or more
+   * - worst hold slack, slow and fast corners, 5 % derate (ns)
+     - 0.116
+     - 0 or more
+
+The routed netlist is proven logically equivalent to ``ip/sh_ctrl.spice`` in the same run. It
+adds a clock tree on ck1, which delays ph1e, ph1 and cp1 by a further 0.10 to 0.24 ns. No
+transistor bench simulates that delay.
+
+8 Layout
+========
+
+The OTA, the common-mode loop and the bias block are drawn by ``layout/draw_cells.py`` from their
+netlists. The input pair is common-centroid (ABBA) with dummies, and Cm1 and Cm2 are cap_cmim with
+their Metal5 plate on the low-impedance node. ``signoff run signoff/core.toml`` in run G gave zero
+DRC errors and an LVS match on each cell, and ended SIGNOFF PASS. The table gives the cells' areas.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - cell
+     - area (um2)
+     - drawn as
+   * - sh_ota
+     - 11661
+     - one per IP
+   * - sh_cmfb
+     - 3733
+     - two per IP
+   * - sh_bias
+     - 9914
+     - one per IP
+
+The flip network, the test multiplexer and the logic are not drawn.
+
+9 Curves
+========
+
+Each plot below was made by ``doc/make_plots.py`` from the run folders of run G.
+
+.. image:: plots/settling.png
+   :width: 640
+
+The worst held step (ss_cold) of the transistors and the model, and the error of the rising
+step against its final value with the 0.05 % band.
+
+.. image:: plots/loop_gain.png
+   :width: 640
+
+The hold-phase loop gain at the four corners, from the loop bench's loop-breaking analysis.
+
+.. image:: plots/noise.png
+   :width: 640
+
+The differential output noise density of the hold configuration at 125 C. Below about 100 kHz
+the spectrum is the off switches' leakage through the bench's 1 Gohm holds, which the noise
+figure leaves out and counts over one hold instead.
+
+.. image:: plots/model_spectrum.png
+   :width: 640
+
+The model's 4096-point spectrum at tt.
+
+10 Open items
+=============
+
+These rows and parts are not met or not built, and stand in the project's pending list.
+
+* DC gain misses 70 dB at ss_hot (65.0 dB), after six recorded attempts (design notes, 8.2).
+* The noise estimate misses 300 uVrms at every corner (364 to 409 uVrms), after six recorded
+  attempts (design notes, 8.1).
+* S1 and S3 miss their on-resistance budgets at ss_cold (and S1 at ss_hot). The bootstrapped
+  switches that would meet them are not built.
+* The stretch goal of 2 mV offset sigma is missed by 0.01 mV (2.01 mV at tt).
+* The corner crossings miss the held error, the DC gain and S1 at 125 C (design notes, 11.1).
+* The design script finds no feasible point, so the OTA keeps hand-tuned sizes.
+* Both common-mode loops' divider ratio of 0.7 and each stage-1 and stage-2 device's 50 mV over
+  Vdsat at ss_hot are not met.
+* A reset asserted in mode 01 or 11 just before a clock rise can start that phase late, and the
+  routed logic's clock-tree delay is not simulated with the transistors.

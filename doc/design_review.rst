@@ -130,7 +130,7 @@ same form.
 
 The first whole circuit was reviewed on the schematic at four corners, and each finding below was
 fixed in the plan. The table gives the failing case, its severity, the fix as built, and the test
-or run that covers it with its result. Run F is ``.ci/run`` on a clean clone at commit 0d3d440,
+or run that covers it with its result. Run G is ``.ci/run`` on a clean clone at commit 1a0399d,
 whose ``signoff run signoff/sutor.toml -j 8`` simulated sh_ota, sh_cmfb and sh_bias from their
 extracted layout and the flip network, the test multiplexer and the logic from their netlists, at
 all four corners.
@@ -152,7 +152,7 @@ all four corners.
        terms carry the loads' factors, and its search runs under the new budget. The search found
        no feasible point, and the design of its least-violation point was not kept (design notes,
        section 9.5), so the OTA keeps the sizes of run C.
-     - Noise row with its parts printed: run F gives 384 uV at tt, 364 uV at ss_hot and ss_cold,
+     - Noise row with its parts printed: run G gives 384 uV at tt, 364 uV at ss_hot and ss_cold,
        409 uV at ff_cold (limit 300). Missed and listed. The script's test that the searched
        design meets its noise limit is an expected failure (282 uV on the model against 235).
    * - C2
@@ -171,7 +171,7 @@ all four corners.
        design was not kept, so the present sizes still have the stage-2 pair 57 mV over Vdsat at
        ss_hot, and the tails are not held to the 50 mV.
      - Open-loop bench prints each stage's gain and the stage-2 pair's margin (project row
-       stage2_headroom, at least 0): run F gives 65.0 dB at ss_hot and 57.1 mV of margin. Missed
+       stage2_headroom, at least 0): run G gives 65.0 dB at ss_hot and 57.1 mV of margin. Missed
        and listed; a margin of each stage-1 and stage-2 device is listed as not built, because the
        extracted OTA has no device names to probe.
    * - C4
@@ -191,14 +191,14 @@ all four corners.
      - costs trust in every whole-circuit figure
      - Every bench starts inside a hold phase, with the gating latch set by ``.nodeset`` and the
        floating plates and control gates joined to their steady state for the operating point.
-     - Run F's sign-off log has no note of the fallback, and no bench log of the eleven benches at
+     - Run G's sign-off log has no note of the fallback, and no bench log of the eleven benches at
        the four corners contains it (sim). Done.
    * - C6
      - The offset and start-up benches stand ideal sources in for the logic.
      - costs the offset_read and startup rows their meaning
      - Both benches run the top level with its logic: mode 01 through the tm pins from reset, and
        start-up with clocks, tm pins and reset held static.
-     - Run F: offset read error worst 0.238 mV at ss_hot (limit 0.3, 20 samples a corner);
+     - Run G: offset read error worst 0.238 mV at ss_hot (limit 0.3, 20 samples a corner);
        start-up 0.78 to 0.91 us. The test-mode bench also runs through the logic in mode 11
        (design notes, section 7.12): loop margin 47.6 deg at ss_cold (limit 45). Met.
    * - C7
@@ -208,14 +208,16 @@ all four corners.
        at each corner.
      - Recorded run (design notes, section 11.2): 21.8, 20.9, 29.9 and 19.9 ns at tt, ss_hot,
        ss_cold and ff_cold on the samples of largest offset (5.2 to 5.6 mV). Met, with 10 ns of
-       margin at ss_cold, so the stage-1 reset switch was not added.
+       margin at ss_cold, so the stage-1 reset switch was not added. These runs used the settle
+       bench's earlier 1 ns largest step, which overstates settling by up to 4.6 ns (design notes,
+       section 7.13). Run G, with 0.1 ns steps and no mismatch, gives 27.0 ns at ss_cold.
    * - C8
      - CI installs into the system Python, and ``make test`` does not rebuild the generated files.
      - costs reproducibility
      - A virtual environment under build/ from ``requirements.txt``; ``make rebuilt`` builds the
        logic netlist again, and a [[rebuilt]] entry holds the committed ``ip/sh_ctrl.spice`` equal
        to it.
-     - Run F: pytest 88 passed and 2 expected failures; rebuilt 2 of 2 passed (the logic netlist
+     - Run G: pytest 206 passed and 2 expected failures; rebuilt 2 of 2 passed (the logic netlist
        and the layout picture). The OTA sizes are hand-tuned, so they have no [[rebuilt]] entry,
        which is listed.
    * - C9

@@ -62,17 +62,18 @@ The test pins select one of four modes.
 
 ## 3 Results
 
-The figures below come from run F, `.ci/run` on a clean clone at commit 0d3d440, whose
+The figures below come from run G, `.ci/run` on a clean clone at commit 1a0399d, whose
 `signoff run signoff/sutor.toml -j 8` simulated sh_ota, sh_cmfb and sh_bias from their extracted
 layout (capacitance only) and the flip network, the test multiplexer and the logic from their
-netlists with estimated wire loads. Every figure is a transistor-level simulation, and none comes
-from the model. The noise figures are estimates at 125 C from `.noise`, because ngspice has no
-periodic noise analysis.
+netlists with estimated wire loads. The model rows come from the real-number model, whose
+parameters the same run took from block benches at each corner. The noise figures are estimates
+at 125 C from `.noise`, because ngspice has no periodic noise analysis. The datasheet
+(`doc/datasheet.rst`) gives every figure with its source, and the curves.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| held error (mV) | <= 1.0 | 0.126 | 0.687 | 0.107 | 0.078 | met |
-| settling, 0.05 % (ns) | <= 40 | 20.6 | 20.7 | 27.8 | 18.3 | met; stretch 30 met |
+| held error (mV) | <= 1.0 | 0.125 | 0.687 | 0.107 | 0.078 | met |
+| settling, 0.05 % (ns) | <= 40 | 15.98 | 16.24 | 27.04 | 15.05 | met; stretch 30 met |
 | phase margin (deg) | >= 55 | 62.9 | 64.5 | 63.6 | 61.1 | met |
 | common-mode phase margin (deg) | >= 45 | 91.6 | 91.9 | 92.7 | 90.7 | met |
 | start-up (us) | <= 10 | 0.80 | 0.91 | 0.84 | 0.78 | met |
@@ -82,18 +83,30 @@ periodic noise analysis.
 | power (mW) | <= 3.6 | 2.57 | | | | met |
 | offset read error, worst of 20 (mV) | <= 0.3 | 0.044 | 0.238 | 0.161 | 0.017 | met |
 | offset sigma, 20 samples (mV) | stretch <= 2 | 2.01 | | | | stretch missed |
+| model settling against transistors (%) | <= 10 | 3.25 | 0.46 | 7.17 | 3.29 | met |
+| model settling time (ns) | <= 40 | 15.46 | 16.31 | 25.10 | 15.55 | met |
+| model SFDR, 4096 samples (dB) | >= 60 | 84.2 | 83.5 | 85.8 | 84.6 | met |
 | switch S1 Ron (ohm) | <= 150 | 124 | 228 | 554 | 67 | missed at ss_hot, ss_cold |
 | switch S2 Ron at vcmi (ohm) | <= 2000 | 525 | 727 | 1576 | 313 | met |
 | switch S3 Ron (ohm) | <= 450 | 219 | 408 | 968 | 118 | missed at ss_cold |
 | test-mode loop phase margin (deg) | >= 45 | 56.2 | 60.4 | 47.6 | 53.1 | met |
 | bias read error at atb (%) | <= 5 | 0.16 | 1.14 | 1.28 | 1.59 | met |
 | stage-2 pair Vds over Vdsat (mV) | >= 0 | 312 | 57.1 | 265 | 535 | met |
-| held point against transient, loop bench (mV) | <= 5 | 0.24 | 0.70 | 0.04 | 0.40 | met |
-| held point against transient, noise bench at 125 C (mV) | <= 5 | 1.25 | 0.70 | 0.70 | 2.51 | met |
+| held point against transient, worst of three benches (mV) | <= 5 | 1.25 | 0.70 | 0.70 | 2.51 | met |
+
+The logic's rows are judged once. The table gives them from the same run.
+
+| row | limit | figure | status |
+|---|---|---|---|
+| logic bench, failed checks | 0 | 0 | met |
+| reset test, unknown outputs | 0 | 0 | met |
+| stock OpenROAD flow, route violations | 0 | 0 | met |
+| setup slack, slow and fast corners, 5 % derate (ns) | >= 0 | 47.79 | met |
+| hold slack, slow and fast corners, 5 % derate (ns) | >= 0 | 0.116 | met |
 
 The drawn cells were signed off by `signoff run signoff/core.toml -j 8` in the same run, with
-zero DRC errors and an LVS match on each, ending SIGNOFF PASS. The table gives their areas and the rows of each block
-alone, extracted.
+zero DRC errors and an LVS match on each, ending SIGNOFF PASS. The table gives their areas and the
+rows of each block alone, extracted.
 
 | cell | area (um2) | block row | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -101,18 +114,16 @@ alone, extracted.
 | sh_cmfb | 3733 | settled control level error (mV), <= 10 | 4.70 | 3.79 | 3.75 | 8.54 |
 | sh_bias | 9914 | start-up (us), <= 10 | 0.80 | 0.91 | 0.84 | 0.78 |
 
-Settling at the fixed-seed sample with the largest offset (`make settle-worst` on the same circuit)
-is 21.8 ns at tt, 20.9 ns at ss_hot, 29.9 ns at ss_cold and 19.9 ns at ff_cold, within the 40 ns
-of the settling row. The corner crossings (`make crossings`) miss the held error, the DC gain and
-S1 at 125 C, and these misses are listed (design notes, section 11).
-
-The model's settling agreement and the logic's bench, reset test and routed timing are not measured
-yet, because the real-number model, the logic bench and the OpenROAD flow are not built.
+The four planted faults (S2's PMOS on the true phase, Cm1 at twice its area, the test pins swapped
+in the logic, and the MIM plates swapped in the layout) were each caught in the same run. The
+corner crossings (`make crossings`) miss the held error, the DC gain and S1 at 125 C, and these
+misses are listed (design notes, section 11).
 
 ## 4 Set-up
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Yosys and
-the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Yosys,
+Icarus Verilog, KLayout, Magic, Netgen, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`,
+and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 The main job samples and holds eight levels at the typical corner and prints the held samples:
 
@@ -136,6 +147,9 @@ meet (design notes, section 9.5).
 
 `make layout` draws the OTA, the common-mode loop and the bias block into `build/gds/`, `make rules`
 checks LU.b and the wide-metal spacing on them, and `make plot` renders `doc/plots/core_layout.png`.
+`make logic-flow` takes the logic through the stock OpenROAD flow into `build/flow/`, and
+`make logic-compare` proves the routed netlist equivalent to `ip/sh_ctrl.spice`. After a sign-off
+run, `make plots RUN="run name"` draws the datasheet's plots from its run folders.
 Two runs are recorded outside CI: `make crossings` (each block's shortest bench at the corner
 crossings of `benches/crossings.toml`) and `make settle-worst` (settling at the fixed-seed sample
 with the largest offset).
@@ -146,9 +160,12 @@ with the largest offset).
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the top level |
 | `rtl/` | control logic and its Yosys build |
+| `verify/` | logic bench, its reference model, the reset test and their runner |
+| `flow/` | stock OpenROAD flow of the logic and the netlist comparison |
+| `model/` | real-number model and its testbench (Icarus) |
 | `design/` | OTA design script, gm/ID tables, the recorded point and the sizes file |
 | `layout/` | drawing script of the core cells, the rule check and the layout picture |
 | `benches/` | ngspice benches, the SFDR post-processing and the recorded-run configurations |
 | `signoff/` | sign-off configuration, locked limits and open items |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet, design review, design notes, plots and their generator |
 | `tests/` | pytest tests and their cases |
