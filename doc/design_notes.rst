@@ -364,8 +364,7 @@ transistor bench simulates the routed netlist, and this is listed.
 
 With reltol 1e-4 and a 0.1 ns maximum step the function bench took 4 minutes for 1.2 us. With
 reltol 1e-3 and a 1 ns maximum step it takes 96 s at tt, and its held error is 0.132 mV (sim,
-first cut). The two
-settings have not yet been compared on the same held samples.
+first cut). Section 7.13 compares the largest steps on the same held samples.
 
 7.2 Loop holds lost to leakage
 ------------------------------
@@ -528,6 +527,34 @@ ss_cold it gives 27.04 ns against 27.8 ns in run F (sim). The settling figures o
 4.6 ns. The held samples of the other benches are read after the output has settled, and
 are not moved by the step: the function bench at tt gave a held error of 0.1252 mV with
 0.1 ns against 0.1255 mV with 1 ns (same method), so those benches keep 1 ns.
+
+7.14 Sign-off time
+------------------
+
+Run G took 42.9 minutes of wall time and 248 CPU-minutes on 8 cores, with nothing else running:
+30.1 minutes for the specification rows of signoff/sutor.toml, 11.4 minutes for its three
+faults, and the rest for the tests, the layout and signoff/core.toml. The table gives the time of
+each bench's runs, read from their run folders (wall time of each run with eight runs side by
+side).
+
+==========  ======  ===============  ============
+bench       runs    total (min)      each (s)
+==========  ======  ===============  ============
+offset      80      128.1            96
+sfdr        4       31.6             474
+model       4       20.7             311
+settle      4       13.9             209
+testmode    4       6.6              99
+function    4       5.8              87
+others      24      18.6             47
+==========  ======  ===============  ============
+
+The offset bench is three times over the plan's 30 s a sample, because its 1.5 us transient of
+the whole circuit with the logic runs at every one of the 80 samples. The fault phase is long
+because signoff gives each of the three faults two jobs, and the fault on the model reruns the
+model bench at four corners in two rounds of about 5.5 minutes. A largest step of 0.2 ns in the
+settle deck gave 16.00 ns at tt against 15.98 ns with 0.1 ns and saved 19 % of its time, and
+``trtol=1`` with 1 ns steps gave 20.0 ns, so the settle deck keeps 0.1 ns.
 
 8 Unmet rows
 ============
