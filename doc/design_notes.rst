@@ -546,7 +546,7 @@ model       4       20.7             311
 settle      4       13.9             209
 testmode    4       6.6              99
 function    4       5.8              87
-others      24      18.6             47
+others      23      18.6             49
 ==========  ======  ===============  ============
 
 The offset bench is three times over the plan's 30 s a sample, because its 1.5 us transient of
