@@ -163,7 +163,8 @@ cuts a phase short.
 
 Every figure of this section comes from run G, ``.ci/run`` on a clean clone at commit 1a0399d,
 whose ``signoff run signoff/sutor.toml -j 8`` simulated the whole IP in ngspice at the four corners
-of the table below. The source column says what was simulated.
+of the table below. Run H, the same on a clean clone at commit 9feadae, gave every figure again, to
+the last printed digit. The source column says what was simulated.
 
 * extracted: sh_ota, sh_cmfb and sh_bias from their drawn layout (capacitance only), with the flip
   network, the test multiplexer and the logic from their netlists with estimated wire loads. The

@@ -13,7 +13,10 @@ with the sizes of section 3.3. Run B is the same with the sizes of noise attempt
 kept, and run C the same (``-j 7``) at commit 778a96a, with the sizes of noise attempt 4. Runs D,
 E and F are ``.ci/run`` on a clean clone at commits f1f50b4, e90c4dd and 0d3d440, each with
 ``signoff run signoff/sutor.toml -j 8`` on the drawn cells extracted. Run E carried the split sink
-of section 4.3, and runs D and F the present circuit.
+of section 4.3, and runs D and F the present circuit. Runs G and H are ``.ci/run`` on clean clones
+at commits 1a0399d and 9feadae, on the circuit of run F with the model, the logic bench, the flow
+and the settle bench's 0.1 ns step added. Run H gave every row figure of run G
+again, to the last printed digit.
 
 2 Bias block
 ============
@@ -533,7 +536,8 @@ are not moved by the step: the function bench at tt gave a held error of 0.1252 
 
 Run G took 42.9 minutes of wall time and 248 CPU-minutes on 8 cores, with nothing else running:
 30.1 minutes for the specification rows of signoff/sutor.toml, 11.4 minutes for its three
-faults, and the rest for the tests, the layout and signoff/core.toml. The table gives the time of
+faults, and the rest for the tests, the layout and signoff/core.toml. Run H took 45.9 minutes
+and 263 CPU-minutes, with 31.8 minutes for the rows and 12.9 for the faults. The table gives the time of
 each bench's runs, read from their run folders (wall time of each run with eight runs side by
 side).
 

@@ -68,7 +68,8 @@ layout (capacitance only) and the flip network, the test multiplexer and the log
 netlists with estimated wire loads. The model rows come from the real-number model, whose
 parameters the same run took from block benches at each corner. The noise figures are estimates
 at 125 C from `.noise`, because ngspice has no periodic noise analysis. The datasheet
-(`doc/datasheet.rst`) gives every figure with its source, and the curves.
+(`doc/datasheet.rst`) gives every figure with its source, and the curves. Run H, the same on a clean
+clone at commit 9feadae, gave every row figure again, to the last printed digit.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
