@@ -9,8 +9,10 @@ unity gain and routes its outputs and a bias-current copy to tester pads. The ci
 40 ns hold phase.
 
 The OTA, the common-mode loop and the bias block are drawn and signed off extracted. The flip
-network, the test multiplexer and the logic are not drawn yet. The sign-off ends SIGNOFF OPEN with
-the open items of `signoff/pending`.
+network and the test multiplexer are not drawn yet. The logic is placed and routed by the kit's
+stock OpenROAD flow for its timing rows, and the transistor benches simulate its kit-cell netlist.
+A real-number model in Icarus carries the long spectra and is held to the transistors' settling.
+The sign-off ends SIGNOFF OPEN with the open items of `signoff/pending`.
 
 ## 1 Block diagram
 
