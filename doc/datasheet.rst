@@ -414,6 +414,10 @@ The project adds rows of its own, which the table gives in the same way.
      - model
      - met
 
+Settling at the fixed-seed mismatch sample with the largest offset (about 5.3 mV) is 17.2 ns at
+tt, 16.2 ns at ss_hot, 29.3 ns at ss_cold and 16.5 ns at ff_cold (``make settle-worst`` on run H's
+offset samples, extracted).
+
 Three more project rows hold the operating point of the small-signal benches to that of their
 transient within 5 mV. The worst was 2.51 mV (noise bench, ff_cold at 125 C).
 

@@ -889,8 +889,21 @@ stage-1 reset switch in track that the plan keeps as an option was not added. Ag
 bench without mismatch (run F) the largest offset adds 1.3 ns at tt and 2.1 ns at ss_cold.
 
 
-These runs used the settle bench's earlier 1 ns largest step (section 7.13), so their times are
-pessimistic by up to about 4.6 ns. They were not run again with 0.1 ns.
+These runs used the settle bench's earlier 1 ns largest step (section 7.13). The same target was
+run again with the 0.1 ns step on the offset samples of run H (same circuit and seeds), each corner
+with ``benches/settle_worst.py --corners CORNER --jobs 2 --offset-runs`` on run H's offset folders.
+It chose the same samples.
+
+========  ======  ===========  ============  ===================
+corner    sample  Vos (mV)     settle (ns)   without mismatch
+========  ======  ===========  ============  ===================
+tt        20      -5.24        17.20         15.98
+ss_hot    13      -5.64        16.24         16.24
+ss_cold   20      -5.29        29.25         27.04
+ff_cold   20      -5.25        16.52         15.05
+========  ======  ===========  ============  ===================
+
+The largest offset adds up to 2.2 ns, and ss_cold keeps 10.8 ns of margin to the 40 ns row.
 
 12 Real-number model
 ====================

@@ -209,8 +209,8 @@ all four corners.
      - Recorded run (design notes, section 11.2): 21.8, 20.9, 29.9 and 19.9 ns at tt, ss_hot,
        ss_cold and ff_cold on the samples of largest offset (5.2 to 5.6 mV). Met, with 10 ns of
        margin at ss_cold, so the stage-1 reset switch was not added. These runs used the settle
-       bench's earlier 1 ns largest step, which overstates settling by up to 4.6 ns (design notes,
-       section 7.13). Run G, with 0.1 ns steps and no mismatch, gives 27.0 ns at ss_cold.
+       bench's earlier 1 ns largest step (design notes, section 7.13). With 0.1 ns steps on run H's
+       samples the same run gives 17.2, 16.2, 29.3 and 16.5 ns. Met.
    * - C8
      - CI installs into the system Python, and ``make test`` does not rebuild the generated files.
      - costs reproducibility

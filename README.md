@@ -118,8 +118,9 @@ rows of each block alone, extracted.
 | sh_bias | 9914 | start-up (us), <= 10 | 0.80 | 0.91 | 0.84 | 0.78 |
 
 The four planted faults (S2's PMOS on the true phase, Cm1 at twice its area, the test pins swapped
-in the logic, and the MIM plates swapped in the layout) were each caught in the same run. The
-corner crossings (`make crossings`) miss the held error, the DC gain and S1 at 125 C, and these
+in the logic, and the MIM plates swapped in the layout) were each caught in the same run.
+Settling at the fixed-seed sample with the largest offset (`make settle-worst`, on run H's samples)
+is 17.2 ns at tt, 16.2 ns at ss_hot, 29.3 ns at ss_cold and 16.5 ns at ff_cold. The corner crossings (`make crossings`) miss the held error, the DC gain and S1 at 125 C, and these
 misses are listed (design notes, section 11).
 
 ## 4 Set-up
