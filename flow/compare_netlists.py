@@ -12,6 +12,9 @@ import sys
 import tempfile
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "rtl"))
+import build_logic  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "ip" / "sh_ctrl.spice"
 ROUTED = Path("build/flow/results/ihp-sg13g2/sh_ctrl/base/6_final.v")
@@ -63,15 +66,10 @@ def register_name(name):
 # ------------------------------------------------------------------------------
 
 def read_kit_pins(text):
-    joined = re.sub(r"\n\+", " ", text)
-    pins = {}
-    for line in joined.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            pins[words[1]] = words[2:]
-    if not pins:
-        raise CompareError("no .subckt in the kit's standard-cell netlist")
-    return pins
+    try:
+        return build_logic.read_kit_pins(text)
+    except build_logic.BuildError as error:
+        raise CompareError(str(error)) from None
 
 
 def spice_to_verilog(text, kit_pins, supplies=("vddd", "vss")):
