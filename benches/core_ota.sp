@@ -62,7 +62,8 @@ xcm2 vdda 0 sense2 ref2 ctl2 nb1 cmamp
 * ------------------------------------------------------------------------------
 cloadp outp 0 1p
 cloadn outn 0 1p
-xota vdda 0 xp xn outp outn o1p o1n ctl1 ctl2 nb1 nb2 sh_ota
+* The reset in track stays open, as in hold
+xota vdda 0 xp xn outp outn o1p o1n ctl1 ctl2 nb1 nb2 0 vdda sh_ota
 
 .ac dec 40 10 10g
 .control

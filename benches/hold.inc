@@ -62,7 +62,7 @@ ratb atb_src atb 100
 xctrl vddd 0 ck1 ck2 tm0 tm1 rst_n ph1 ph1b ph1e ph1eb ph2 ph2b cp1 cp1b cp2 cp2b
 +     tmu tmub tmo tmob tmb tmbb sh_ctrl
 xbias vdda 0 nb1 nb2 pcm ncm vcmi ibt sh_bias
-xota  vdda 0 xp_amp xn_amp outp outn o1p o1n ctl1_amp ctl2_amp nb1 nb2 sh_ota
+xota  vdda 0 xp_amp xn_amp outp outn o1p o1n ctl1_amp ctl2_amp nb1 nb2 ph1 ph1b sh_ota
 xcmfb1 vdda 0 o1p o1n vcmi pcm ctl1 cp1 cp1b cp2 cp2b sh_cmfb
 xcmfb2 vdda 0 outp outn cmref ncm ctl2 cp1 cp1b cp2 cp2b sh_cmfb
 xflip inp inn xp xn outp outn vcmi ph1 ph1b ph1e ph1eb ph2 ph2b vdda 0 sh_flip

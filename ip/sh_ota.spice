@@ -3,7 +3,7 @@
 * ==============================================================================
 .include ../design/ota_sizes.spice
 
-.subckt sh_ota vdda vss xp xn outp outn o1p o1n ctl1 ctl2 nb1 nb2
+.subckt sh_ota vdda vss xp xn outp outn o1p o1n ctl1 ctl2 nb1 nb2 ph1 ph1b
 
 * ------------------------------------------------------------------------------
 * Stage 1
@@ -32,6 +32,13 @@ xm8p  outn o2p vdda vdda sg13_lv_pmos w={ota_w8} l={ota_l8} ng={ota_ng8}  $ 30 t
 xm8n  outp o2n vdda vdda sg13_lv_pmos w={ota_w8} l={ota_l8} ng={ota_ng8}  $ matched to xm8p
 xm10p outp ctl2 vss vss sg13_lv_nmos w={ota_w10} l={ota_l10} ng={ota_ng10}  $ sinks I8, Vdsat under 0.29 V
 xm10n outn ctl2 vss vss sg13_lv_nmos w={ota_w10} l={ota_l10} ng={ota_ng10}  $ matched to xm10p
+
+* ------------------------------------------------------------------------------
+* Reset in track
+* ------------------------------------------------------------------------------
+* ph1 stops in test modes 01 and 11, so the unity-gain loop is never shorted.
+xr1 o1n ph1b o1p vdda sg13_lv_pmos w=16u l=0.5u ng=4  $ o1 sits near 0.6 V, where a PMOS still conducts
+xr2 o2p ph1  o2n vss  sg13_lv_nmos w=16u l=0.5u ng=4  $ o2 sits near 0.5 V; gm2 Ron well under 1
 
 * ------------------------------------------------------------------------------
 * Compensation

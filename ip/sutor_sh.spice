@@ -20,7 +20,7 @@ xctrl vddd vss ck1 ck2 tm0 tm1 rst_n ph1 ph1b ph1e ph1eb ph2 ph2b cp1 cp1b cp2 c
 * Bias and amplifier
 * ------------------------------------------------------------------------------
 xbias vdda vss nb1 nb2 pcm ncm vcmi ibt sh_bias
-xota  vdda vss xp xn outp outn o1p o1n ctl1 ctl2 nb1 nb2 sh_ota
+xota  vdda vss xp xn outp outn o1p o1n ctl1 ctl2 nb1 nb2 ph1 ph1b sh_ota
 
 * ------------------------------------------------------------------------------
 * Common-mode loops
