@@ -70,15 +70,16 @@ setplot $noise_totals
 * The off switches on the plates are left out of this sum. Through the bench's
 * 1 Gohm holds their white current rises as 1/f^2 down to 1 kHz, as if S2 never
 * cleared the plates, and their leakage is counted over one hold above.
-* ngspice's device totals carry a trailing space in their names. For a device
-* with flicker noise they exceed the root sum of the device's generators, but
-* for these off switches the two agree within 0.2 %.
+* Each switch's share of the output is the root sum of its own generators,
+* because the kit's PSP devices report an input-referred figure as their
+* device total. The two flicker generators share one name and only one can be
+* read, which costs nothing here because an off switch carries no drain current.
+set sep = _
 let off_switch_sq = 0
-foreach device n.xflip.xs2pn.nsg13_lv_nmos n.xflip.xs2pp.nsg13_lv_pmos n.xflip.xs2nn.nsg13_lv_nmos n.xflip.xs2np.nsg13_lv_pmos
-  let off_switch_sq = off_switch_sq + "onoise_total_$device " ^ 2
-end
-foreach device n.xmux.xu1n.nsg13_lv_nmos n.xmux.xu1p.nsg13_lv_pmos n.xmux.xu2n.nsg13_lv_nmos n.xmux.xu2p.nsg13_lv_pmos
-  let off_switch_sq = off_switch_sq + "onoise_total_$device " ^ 2
+foreach device n.xflip.xs2pn.nsg13_lv_nmos n.xflip.xs2pp.nsg13_lv_pmos n.xflip.xs2nn.nsg13_lv_nmos n.xflip.xs2np.nsg13_lv_pmos n.xmux.xu1n.nsg13_lv_nmos n.xmux.xu1p.nsg13_lv_pmos n.xmux.xu2n.nsg13_lv_nmos n.xmux.xu2p.nsg13_lv_pmos
+  foreach generator flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+    let off_switch_sq = off_switch_sq + onoise_total_$device$sep$generator ^ 2
+  end
 end
 let hold_sq = onoise_total ^ 2 - off_switch_sq
 
