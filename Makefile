@@ -2,42 +2,59 @@
 # Makefile            Sutor build, checks and sign-off
 # ==============================================================================
 
-PYTHON         ?= python3
+SYSTEM_PYTHON  := $(shell command -v python3)
+VENV           := build/venv
+PYTHON         := $(VENV)/bin/python
 SIGNOFF        ?= signoff
 JOBS           ?= $(shell nproc)
 SEARCH_WORKERS ?= 3
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 REBUILT        := build/rebuilt
 
-.PHONY: all tables search sizes logic logic-flow logic-compare rebuilt layout rules plot plots \
+# The benches' own scripts call python3, which must be the environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv tables search sizes logic logic-flow logic-compare rebuilt layout rules plot plots \
         hold test pytest signoff crossings settle-worst clean
 
 all: logic
 
 # ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+# A fresh Debian refuses installs into its own interpreter, so everything the
+# project imports goes into a virtual environment inside the build folder.
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# ------------------------------------------------------------------------------
 # Generated sources
 # ------------------------------------------------------------------------------
-tables:
+tables: venv
 	$(PYTHON) design/tables.py
 
 # The search takes about half an hour and runs outside CI; it records its point in
 # design/ota_point.txt, from which `make sizes` writes the sizes in seconds.
-search:
+search: venv
 	$(PYTHON) design/size_ota.py --search --workers $(SEARCH_WORKERS)
 
 # The netlists keep the hand-tuned sizes of design/ota_sizes.spice, because the
 # design of the recorded point misses rows that those sizes meet. Its sizes are
 # written to the build folder for comparison.
-sizes:
+sizes: venv
 	@mkdir -p build/sizes
 	$(PYTHON) design/size_ota.py --output build/sizes/ota_sizes.spice
 
-logic:
+logic: venv
 	$(PYTHON) rtl/build_logic.py
 
 # The committed generated files, built again from source for the sign-off's
 # comparison ([[rebuilt]] in signoff/sutor.toml)
-rebuilt: layout
+rebuilt: venv layout
 	@mkdir -p $(REBUILT)
 	$(PYTHON) rtl/build_logic.py --output $(REBUILT)/sh_ctrl.spice
 	PLOT_OUTPUT=$(REBUILT)/core_layout.png klayout -zz -r layout/plot_core.py
@@ -47,7 +64,7 @@ rebuilt: layout
 # ------------------------------------------------------------------------------
 FLOW_WORK := build/flow
 
-logic-flow:
+logic-flow: venv
 	$(PYTHON) flow/run_flow.py --work $(FLOW_WORK) --cores 2
 
 logic-compare: logic-flow
@@ -56,7 +73,7 @@ logic-compare: logic-flow
 # ------------------------------------------------------------------------------
 # Layout of the OTA core (build/gds, never committed)
 # ------------------------------------------------------------------------------
-layout:
+layout: venv
 	$(PYTHON) layout/draw_cells.py
 
 rules: layout
@@ -74,7 +91,7 @@ plots: layout
 # ------------------------------------------------------------------------------
 # Main job: eight levels sampled and held at the typical corner
 # ------------------------------------------------------------------------------
-hold:
+hold: layout
 	$(SIGNOFF) sim signoff/sutor.toml function --corner tt
 
 # ------------------------------------------------------------------------------
@@ -82,7 +99,7 @@ hold:
 # ------------------------------------------------------------------------------
 test: pytest rules signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: rebuilt layout
@@ -107,7 +124,7 @@ crossings:
 	done 2>&1 | tee build/crossings/summary.txt
 
 # The settle bench at the fixed-seed sample with the largest offset, each corner
-settle-worst:
+settle-worst: venv
 	$(PYTHON) benches/settle_worst.py --jobs $(JOBS)
 
 clean:
