@@ -26,7 +26,7 @@ vinn inn_src 0 pwl(0 {vdd/2} 375n {vdd/2} 375.1n {vdd/2+0.225000}
 * ------------------------------------------------------------------------------
 
 .tran 0.1n 1200n 0 1n
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xdut.xp) v(xdut.xn)
 .meas tran held0 find par('v(outp)-v(outn)') at=498.5n
 .meas tran held1 find par('v(outp)-v(outn)') at=598.5n
 .meas tran held2 find par('v(outp)-v(outn)') at=698.5n
@@ -44,4 +44,15 @@ vinn inn_src 0 pwl(0 {vdd/2} 375n {vdd/2} 375.1n {vdd/2+0.225000}
 .meas tran error6 param='abs(held6-(+0.321429))'
 .meas tran error7 param='abs(held7-(-0.321429))'
 .meas tran held_error_mv param='1000*max(max(max(max(max(max(max(error0,error1),error2),error3),error4),error5),error6),error7)'
+
+* ------------------------------------------------------------------------------
+* Top plates against the rails
+* ------------------------------------------------------------------------------
+* Largest step of a top plate beyond vdda or below vss from the first sample
+* on. A negative figure is the smallest distance left inside the rails.
+.meas tran xp_high max v(xdut.xp) from=300n to=1200n
+.meas tran xn_high max v(xdut.xn) from=300n to=1200n
+.meas tran xp_low min v(xdut.xp) from=300n to=1200n
+.meas tran xn_low min v(xdut.xn) from=300n to=1200n
+.meas tran top_plate_excursion_mv param='1000*max(max(xp_high,xn_high)-vdd,-min(xp_low,xn_low))'
 .end
