@@ -84,6 +84,28 @@ tails M5 and M9 and their bias diodes are three times as wide at the same curren
 36 um), so the tails need less Vds. Run A gives a held error of 0.354 mV and a gain of 66.3 dB at ss_hot, so the gain
 row is still missed there (section 8.2).
 
+3.4 Open amplifier in track
+---------------------------
+
+Without a reset the OTA runs open during ck1 with both inputs on vcmi, and its outputs drift from
+the last held value toward the rails. At ff, 1.08 V and 125 C the held -0.45 V drifted to -0.49 V
+in track, the reversal to +0.45 V kicked xp to 1.176 V against vdda at 1.08 V, and that sample
+erred by 2.51 mV (design review, D5). Shorting only the outputs or only the stage-1 nodes leaves
+the other stages to integrate their offset (E4), so the o1 pair and the o2 pair are each shorted
+on ph1 (xr1, xr2). ph1 stops in test modes 01 and 11, so the unity-gain loop is never reset.
+
+The residue that a reset switch leaves is its Ron times the stage's offset current, amplified by
+every later stage, so each switch needs gm Ron well under one. o1 sits near 0.6 V, where a PMOS
+with its gate at 0 V still conducts at ss_cold (15 kohm for 4 um at 0.5 um, where an NMOS at the
+same node is weaker), and o2 near 0.5 V suits an NMOS (1.6 kohm for 4 um). Both are 16 um at
+0.5 um in four fingers. Their off capacitance adds about 5 fF to each node.
+
+With the reset in (commit 93e252a, sim, drawn core extracted), the held error at ff, 1.08 V (logic
+at 1.08 V too) and 125 C is 0.566 mV, and the top plates stay at least 286 mV inside the rails
+over the function bench at ff_cold. The 1 V step now starts from the output common mode, and the
+settle bench gives 12.26 ns at tt and 18.72 ns at ss_cold, against 15.98 and 27.04 ns in run G.
+Both cases are project rows of signoff/sutor.toml (function_fast_hot_low, top_plate_excursion).
+
 4 Common-mode feedback
 ======================
 
@@ -469,9 +491,14 @@ q I T / Cs^2 per plate, with I the sum of the switches' terminal-current magnitu
 and T = 49 ns from the opening of S2 to the sample (4.2 uV at tt). The input pair's gate-current
 shot noise stays in the hold part, where it adds under 1 uV.
 
-For a PSP device with flicker noise, ngspice's integrated total of one device is larger than the
-root sum of its generators (600 against 556 uV in a trial). The bench takes that total only for
-the off switches, where the two agree within 0.2 %.
+For the kit's PSP devices, ngspice's integrated total of one device is that device's
+input-referred total, not its share of the output noise (2308 uV against a 96.8 uV root sum of
+the generators of one stage-3 device). The bench first subtracted the off switches with these
+totals, which agreed with the generator sums only by chance. It now sums each switch's own
+generators (flicker, the junction, gate and channel currents and the series resistances). At tt,
+125 C the subtracted part is 133.5 uV by the generators against 133.6 uV by the totals, and the
+estimate 387.13 uV either way (sim, commit 66d0823). The two flicker generators of a device share
+one name, so only one can be read, which an off switch with no drain current does not miss.
 
 7.11 Offset and start-up benches on the top level
 -------------------------------------------------
