@@ -497,7 +497,7 @@ the generators of one stage-3 device). The bench first subtracted the off switch
 totals, which agreed with the generator sums only by chance. It now sums each switch's own
 generators (flicker, the junction, gate and channel currents and the series resistances). At tt,
 125 C the subtracted part is 133.5 uV by the generators against 133.6 uV by the totals, and the
-estimate 387.13 uV either way (sim, commit 66d0823). The two flicker generators of a device share
+estimate 387.16 against 387.13 uV (sim, commit 66d0823, the totals from the deck of run 6900e33). The two flicker generators of a device share
 one name, so only one can be read, which an off switch with no drain current does not miss.
 
 7.11 Offset and start-up benches on the top level
