@@ -80,7 +80,10 @@ print ugf_mhz
 * case, since the hold loop has a feedback factor of 0.9.
 let phase = 180 / pi * cph(gain)
 meas ac phase_ugf find phase at=ugf_hz
+* cph can unwrap a whole turn away near a notch, so the margin is taken as
+* the principal angle at the crossing.
 let pm_deg = 180 + phase_ugf
+let pm_deg = pm_deg - 360 * floor((pm_deg + 180) / 360)
 print pm_deg
 .endc
 .end

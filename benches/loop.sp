@@ -46,7 +46,10 @@ let magnitude = db(gain)
 let phase = 180 / pi * cph(gain)
 meas ac unity_dm when magnitude=0 fall=1
 meas ac phase_dm find phase at=$&unity_dm
+* cph can unwrap a whole turn away near a notch, so the margin is taken as
+* the principal angle at the crossing.
 let pm_deg = 180 + phase_dm
+let pm_deg = pm_deg - 360 * floor((pm_deg + 180) / 360)
 print pm_deg
 
 * Loop gain for the datasheet's plot
@@ -71,6 +74,7 @@ let phase = 180 / pi * cph(gain)
 meas ac unity_cm1 when magnitude=0 fall=1
 meas ac phase_cm1 find phase at=$&unity_cm1
 let cm1_pm_deg = 180 + phase_cm1
+let cm1_pm_deg = cm1_pm_deg - 360 * floor((cm1_pm_deg + 180) / 360)
 print cm1_pm_deg
 set cm1_margin = "$&cm1_pm_deg"
 alter @iinject1[acmag] = 0
@@ -92,6 +96,7 @@ let phase = 180 / pi * cph(gain)
 meas ac unity_cm2 when magnitude=0 fall=1
 meas ac phase_cm2 find phase at=$&unity_cm2
 let cm2_pm_deg = 180 + phase_cm2
+let cm2_pm_deg = cm2_pm_deg - 360 * floor((cm2_pm_deg + 180) / 360)
 print cm2_pm_deg
 let cm_pm_deg = cm2_pm_deg
 if $cm1_margin < cm2_pm_deg

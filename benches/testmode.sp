@@ -234,7 +234,10 @@ let magnitude = db(gain)
 let phase = 180 / pi * cph(gain)
 meas ac unity when magnitude=0 fall=1
 meas ac phase_unity find phase at=$&unity
+* cph can unwrap a whole turn away near a notch, so the margin is taken as
+* the principal angle at the crossing.
 let pm_deg = 180 + phase_unity
+let pm_deg = pm_deg - 360 * floor((pm_deg + 180) / 360)
 print pm_deg
 .endc
 .end
