@@ -4,8 +4,8 @@
 * Runs inside .control after 'run'. It reads the state 1 ns before the sixth hold
 * ends, then sets the DC holds so that the operating point lands on it. The off
 * switches' leakage moves the held nodes, so the hold levels are corrected from
-* the common-mode errors of eight trial operating points. Levels pass between plots
-* as shell variables, because each analysis starts a new plot.
+* the common-mode errors of up to 24 trial operating points. Levels pass between
+* plots as shell variables, because each analysis starts a new plot.
 
 * Start switches open for every operating point
 alter vstart dc = 0
@@ -43,7 +43,10 @@ set hold2 = "$&hold2_level"
 * ------------------------------------------------------------------------------
 * Trial operating points
 * ------------------------------------------------------------------------------
-repeat 8
+* Each correction moves the inputs' level by only a part of the rule's step
+* where the holds' divider is weak, so the steps go on until every level is
+* within 0.1 mV.
+repeat 24
   alter vholdp dc = $holdp
   alter vholdn dc = $holdn
   alter vhold1 dc = $hold1
@@ -52,6 +55,9 @@ repeat 8
   let x_error = $x_target - (v(xp_amp) + v(xn_amp)) / 2
   let o1_error = $o1_target - (v(o1p) + v(o1n)) / 2
   let out_error = $out_target - (v(outp) + v(outn)) / 2
+  if abs(x_error) < 1e-4 & abs(o1_error) < 1e-4 & abs(out_error) < 1e-4
+    break
+  end
   let next_p = $holdp + 2 * x_error
   let next_n = $holdn + 2 * x_error
   let next_1 = $hold1 - 2 * o1_error
