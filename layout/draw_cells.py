@@ -473,13 +473,13 @@ class CellDrawing:
 def ota(subcircuit):
     drawing = CellDrawing(subcircuit)
     take = drawing.device
-    drawing.row([single(take("xm5")), single(take("xm9")), single(take("xr2"))])
+    drawing.row([single(take("xm5")), single(take("xm9")), single(take("xr1n")), single(take("xr2")), single(take("xr3n"))])
     drawing.row([shared_source([take("xm1p"), take("xm1n")], centroid, dummies=True, exact=True),
                  shared_source([take("xm6p"), take("xm6n")], centroid, dummies=True)])
     drawing.row([shared_source([take("xm10p"), take("xm10n")], centroid)])
     drawing.row([shared_source([take("xm3p"), take("xm3n")], centroid, dummies=True),
                  shared_source([take("xm7a"), take("xm7b"), take("xm7c"), take("xm7d")], in_turn, dummies=True),
-                 single(take("xr1"))])
+                 single(take("xr1p")), single(take("xr3p"))])
     drawing.row([shared_source([take("xm8p"), take("xm8n")], centroid)])
     drawing.capacitors(["xcm1p", "xcm1n"])
     drawing.capacitors(["xcm2p", "xcm2n"])
