@@ -9,9 +9,9 @@ import numpy as np
 
 TABLES = Path(__file__).resolve().parent / "tables"
 CORNER_NAMES = ("tt", "ss_hot", "ss_cold", "ff_cold")
-TABLE_CORNERS = CORNER_NAMES + ("ff_hot",)      # ff_hot only for the noise estimate
+TABLE_CORNERS = CORNER_NAMES + ("tt_hot", "ff_hot")   # 125 C, for the noise estimate only
 COLUMNS = ("l_um", "vsb", "vgs", "id_w", "gm_id", "gds_id", "gds_id_lo", "gds_id_hi",
-           "cgg_w", "cgd_w", "cdd_w", "vth", "vdsat", "gamma")
+           "cgg_w", "cgd_w", "cdd_w", "vth", "vdsat", "gamma", "flicker_id")
 VDS_SWEPT = (0.3, 0.45, 0.6)          # drain voltages of gds_id_lo, gds_id, gds_id_hi
 CORNER_COLUMNS = ("corner", "process", "vdd", "temp", "rsh_rppd", "rppd_tc1",
                   "rppd_tc2", "cmim_area", "cmim_perimeter", "cmim_tc1",
@@ -65,7 +65,7 @@ class Table:
                 raise TableError(f"{self.path}:{number}: value is not finite")
             row = dict(zip(COLUMNS, values))
             for name in ("id_w", "gm_id", "gds_id", "gds_id_lo", "gds_id_hi", "cgg_w", "cdd_w",
-                         "vdsat", "gamma"):
+                         "vdsat", "gamma", "flicker_id"):
                 if row[name] <= 0:
                     raise TableError(f"{self.path}:{number}: {name} must be positive")
             rows.append((number, values))

@@ -108,12 +108,12 @@ xph6   dph  gp   pset  l=2u
 .control
 set num_threads=1
 foreach dev xn1 xn2 xn3 xn4 xn5 xn6 xb1 xb2 xb3 xb4 xb5 xb6
-  foreach q ids gm gds cgg cgsol cgdol cgd cdd cjd vth vdss sid
+  foreach q ids gm gds cgg cgsol cgdol cgd cdd cjd vth vdss sid sfl
     save @n.{$dev}.xm.nsg13_lv_nmos[{$q}]
   end
 end
 foreach dev xp1 xp2 xp3 xp4 xp5 xp6
-  foreach q ids gm gds cgg cgsol cgdol cgd cdd cjd vth vdss sid
+  foreach q ids gm gds cgg cgsol cgdol cgd cdd cjd vth vdss sid sfl
     save @n.{$dev}.xm.nsg13_lv_pmos[{$q}]
   end
 end

@@ -31,10 +31,12 @@ VSB = 0.2
 # Corners
 # ------------------------------------------------------------------------------
 #  name       mos     vdd   temp  res      cap
-# ff_hot is no signoff corner: the noise estimate runs at 125 C with every
-# corner's process, and ff with bcs capacitors is its worst case.
+# tt_hot and ff_hot are no sign-off corners: the noise estimate runs at 125 C
+# with every corner's process and supply, and ff with bcs capacitors is its
+# worst case.
 CORNERS = (
     ("tt",      "tt", 1.20,   27, "typ", "typ"),
+    ("tt_hot",  "tt", 1.20,  125, "typ", "typ"),
     ("ss_hot",  "ss", 1.08,  125, "wcs", "wcs"),
     ("ss_cold", "ss", 1.08,  -40, "wcs", "wcs"),
     ("ff_cold", "ff", 1.32,  -40, "bcs", "bcs"),
@@ -42,11 +44,11 @@ CORNERS = (
 )
 
 QUANTITIES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "cdd", "cjd",
-              "vth", "vdss", "sid")
+              "vth", "vdss", "sid", "sfl")
 COLUMNS = ("l_um", "vsb", "vgs", "id_w", "gm_id", "gds_id", "gds_id_lo", "gds_id_hi",
-           "cgg_w", "cgd_w", "cdd_w", "vth", "vdsat", "gamma")
+           "cgg_w", "cgd_w", "cdd_w", "vth", "vdsat", "gamma", "flicker_id")
 UNITS = ("um", "V", "V", "uA/um", "1/V", "1/V", "1/V", "1/V", "fF/um", "fF/um",
-         "fF/um", "V", "V", "1")
+         "fF/um", "V", "V", "1", "fA")
 
 
 class KitError(RuntimeError):
@@ -190,6 +192,7 @@ def rows_for(raw, kind, prefix, vsb, temp):
                 q["vth"][k],
                 q["vdss"][k],
                 q["sid"][k] / (4 * BOLTZMANN * kelvin * q["gm"][k]),
+                q["sfl"][k] / ids[k] * 1e15,
             ))
     return rows
 
@@ -199,7 +202,8 @@ def write_table(path, corner, mos, temp, rows):
         out.write(GENERATOR + "\n")
         out.write(f"# corner {corner}, mos_{mos}, {temp} C, |vds| {VDS} V "
                   f"(gds_id_lo at {VDS_LOW} V, gds_id_hi at {VDS_HIGH} V), "
-                  f"1 um per finger, per um of width\n")
+                  f"1 um per finger, per um of width; flicker_id is the drain "
+                  f"current's flicker PSD at 1 Hz over ID\n")
         out.write(",".join(f"{c}[{u}]" for c, u in zip(COLUMNS, UNITS)) + "\n")
         for row in rows:
             out.write(",".join(f"{v:.5g}" for v in row) + "\n")
