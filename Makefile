@@ -5,11 +5,11 @@
 PYTHON         ?= python3
 SIGNOFF        ?= signoff
 JOBS           ?= $(shell nproc)
-SEARCH_WORKERS ?= 3
+SEARCH_WORKERS ?= 2
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 REBUILT        := build/rebuilt
 
-.PHONY: all tables search sizes logic logic-flow logic-compare rebuilt layout rules plot plots \
+.PHONY: all tables search sizes noise-bench logic logic-flow logic-compare rebuilt layout rules plot plots \
         hold test pytest signoff crossings settle-worst clean
 
 all: logic
@@ -24,6 +24,12 @@ tables:
 # design/ota_point.txt, from which `make sizes` writes the sizes in seconds.
 search:
 	$(PYTHON) design/size_ota.py --search --workers $(SEARCH_WORKERS)
+
+# The noise bench on the committed sizes, which calibrates the script's noise
+# model (design/noise_bench.txt). Run it again whenever design/ota_sizes.spice
+# changes, because the record holds the digest of the sizes it was made on.
+noise-bench: layout
+	$(PYTHON) design/noise_bench.py --out build/noise_bench
 
 # The netlists keep the hand-tuned sizes of design/ota_sizes.spice, because the
 # design of the recorded point misses rows that those sizes meet. Its sizes are

@@ -296,6 +296,24 @@ class Amplifier:
         """Open-loop unity-gain frequency (Hz) of A itself."""
         return replace(self, beta=1.0).loop_crossing()[0]
 
+    def node_transfer(self, freq, closed=True, output_admittance=None):
+        """Output voltage per unit current into v1, v2 and the output, (3, F) complex.
+
+        output_admittance (one value a frequency) is added at the output node.
+        """
+        g, c = self.matrices(closed)
+        s = 2j * np.pi * np.asarray(freq, dtype=float)
+        y = g[None, :, :] + s[:, None, None] * c[None, :, :]
+        if output_admittance is not None:
+            y[:, 2, 2] += output_admittance
+        # row 3 of Y^-1 is the solution of Y^T x = e3
+        return np.linalg.solve(np.transpose(y, (0, 2, 1)),
+                               np.broadcast_to(np.eye(3)[2], (len(s), 3))[..., None])[..., 0].T
+
+    def open_loop_with(self, freq, output_admittance):
+        """Open-loop gain A(jf) with an extra admittance at the output."""
+        return -self.gm1 * self.node_transfer(freq, False, output_admittance)[0]
+
     def output_noise(self, node_psd):
         """Differential output noise power (V^2) for one-sided current PSDs.
 
@@ -342,3 +360,88 @@ def place(alpha, zeta, z1, z2, wn, amplifier, guess=None):
     if status != 1 or np.max(np.abs(residual(solution))) > 1e-6:
         raise ArithmeticError(f"pole placement did not converge: {message}")
     return replace(amplifier, **dict(zip(names, np.exp(solution))))
+
+
+# ------------------------------------------------------------------------------
+# Frequency-domain helpers
+# ------------------------------------------------------------------------------
+def noise_grid(low=1e3, high=1e10, per_decade=40):
+    return np.logspace(math.log10(low), math.log10(high), int(per_decade * math.log10(high / low)) + 1)
+
+
+def integrate(freq, psd):
+    """Integral of a PSD over a logarithmic frequency grid (trapezoids in ln f)."""
+    values = np.asarray(psd) * freq
+    return float(np.trapezoid(values, np.log(freq)))
+
+
+def spectral_noise(amplifier, node_noise, freq):
+    """Differential output noise power (V^2) of each node's sources, per node.
+
+    node_noise holds, for v1, v2 and the output of one side, the white drain
+    noise PSD (A^2/Hz) and the flicker PSD at 1 Hz (A^2), which falls as 1/f.
+    The two sides are independent, so the differential power is twice the
+    single-ended one.
+    """
+    h = np.abs(amplifier.node_transfer(freq, True)) ** 2
+    return [2.0 * integrate(freq, (white + flicker / freq) * h[k])
+            for k, (white, flicker) in enumerate(node_noise)]
+
+
+def margin_of(freq, loop):
+    """Crossing (Hz) and phase margin (deg) of a loop gain sampled on freq.
+
+    The margin is taken at the last fall through unity; a loop that never
+    reaches unity, or stays above it, gives nan.
+    """
+    magnitude = np.abs(loop)
+    above = np.nonzero(magnitude >= 1)[0]
+    if len(above) == 0 or above[-1] == len(freq) - 1:
+        return math.nan, math.nan
+    k = above[-1]
+    share = math.log(magnitude[k]) / math.log(magnitude[k] / magnitude[k + 1])
+    f0 = math.exp(math.log(freq[k]) + share * math.log(freq[k + 1] / freq[k]))
+    phase = np.unwrap(np.angle(loop[:k + 2]))
+    at_crossing = phase[k] + share * (phase[k + 1] - phase[k])
+    return f0, 180.0 + math.degrees(at_crossing) - 360.0 * round(phase[0] / (2 * math.pi))
+
+
+def common_mode_loops(amplifier, common, freq):
+    """Loop gains of the stage-1 and output common-mode loops, each broken at
+    its control node with the other loop closed.
+
+    common holds the common-mode half-circuit: conductances g1, g2, g3 at o1,
+    o2 and the output, gm2 of the stage-2 pair against its tail, gm_ctl1 and
+    gm_ctl2 of the controlled devices and the capacitive dividers k1 and k2.
+    The switched-capacitor loops act in hold as those dividers.
+    """
+    a = amplifier
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    n = len(s)
+
+    def matrix(close1, close2):
+        y = np.zeros((n, 3, 3), dtype=complex)
+        y[:, 0, 0] = common["g1"] + s * (a.c1 + a.cm1 + a.c12)
+        y[:, 0, 1] = -s * a.c12
+        y[:, 0, 2] = -s * a.cm1
+        y[:, 1, 0] = common["gm2"] - s * a.c12
+        y[:, 1, 1] = common["g2"] + s * (a.c2 + a.cm2 + a.c12)
+        y[:, 1, 2] = -s * a.cm2
+        y[:, 2, 0] = -s * a.cm1
+        y[:, 2, 1] = a.gm3 - s * a.cm2
+        y[:, 2, 2] = common["g3"] + s * (a.cl + a.cm1 + a.cm2)
+        # a closed loop's control current follows its sensed node
+        if close1:
+            y[:, 0, 0] += common["gm_ctl1"] * common["k1"]
+        if close2:
+            y[:, 2, 2] += common["gm_ctl2"] * common["k2"]
+        return y
+
+    loops = {}
+    for name, node, gm, k, closed in (("stage1", 0, common["gm_ctl1"], common["k1"], (False, True)),
+                                      ("output", 2, common["gm_ctl2"], common["k2"], (True, False))):
+        drive = np.zeros((n, 3, 1), dtype=complex)
+        drive[:, node, 0] = -gm
+        v = np.linalg.solve(matrix(*closed), drive)[:, node, 0]
+        loops[name] = -k * v
+    return loops
