@@ -5,6 +5,7 @@
 import math
 import multiprocessing
 import os
+import time
 
 # the matrices are 3 x 3, so threads only add overhead
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -171,6 +172,7 @@ class Problem:
         if self.pool and new:
             for x, result in zip(new, self.pool.map(_evaluate_in_worker, new)):
                 self.count += 1
+                self.failures += bool(np.all(result[1] >= PENALTY))
                 self.cache[self.key(x)] = result
         return [self.evaluate(x) for x in points]
 
@@ -204,9 +206,23 @@ def _evaluate_in_worker(x):
     return _WORKER.evaluate(x)
 
 
-def search(lib, maxiter, popsize, workers=1, start=None, topology=Topology(), callback=None):
+def search(lib, maxiter, popsize, workers=1, start=None, topology=Topology(), log=None,
+           every=10):
     problem = Problem(lib, topology, workers)
     constraint = optimize.NonlinearConstraint(problem.constraints, -np.inf, 0.0)
+    began = time.time()
+    generation = [0]
+
+    def callback(x, convergence=None):
+        generation[0] += 1
+        if log and generation[0] % every == 0:
+            power, margins = problem.evaluate(x)
+            worst = int(np.argmax(margins))
+            state = ("feasible" if margins[worst] <= 0 else
+                     f"worst {CONSTRAINT_NAMES[worst]} {margins[worst]:+.2f}")
+            log(f"generation {generation[0]:4d}  {time.time() - began:6.0f} s  "
+                f"{problem.count} points ({problem.failures} failed)  best "
+                f"{power * 1e3:.3f} mW, {state}")
     # whole generations are evaluated at once, which spreads them over the
     # processes and keeps a fixed seed's result the same for any number of them
     try:

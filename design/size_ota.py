@@ -50,12 +50,8 @@ def main(argv=None):
         sizes, _ = report.read_sizes(args.start)
         start = search.vector_of(search.fit_choice(lib, sizes, scale))
         began = time.time()
-
-        def progress(x, convergence=None):
-            print(f"generation done after {time.time() - began:.0f} s", flush=True)
-
         problem, result = search.search(lib, args.maxiter, args.popsize, args.workers, start,
-                                        topology, progress)
+                                        topology, lambda text: print(text, flush=True))
         print(f"search: {result.nit} generations, {problem.count} points in "
               f"{time.time() - began:.0f} s, {result.message}")
         choice = search.choice_of(result.x)
