@@ -20,10 +20,10 @@ all: logic
 tables:
 	$(PYTHON) design/tables.py
 
-# The search takes about half an hour and runs outside CI; it records its point in
+# The search takes about 40 minutes on two processes and runs outside CI; it records its point in
 # design/ota_point.txt, from which `make sizes` writes the sizes in seconds.
 search:
-	$(PYTHON) design/size_ota.py --search --workers $(SEARCH_WORKERS)
+	$(PYTHON) design/size_ota.py --search --workers $(SEARCH_WORKERS) --maxiter 250 --popsize 10
 
 # The noise bench on the committed sizes, which calibrates the script's noise
 # model (design/noise_bench.txt). Run it again whenever design/ota_sizes.spice

@@ -763,6 +763,147 @@ therefore keep the hand-tuned sizes, ``make sizes`` writes the point's sizes to 
 and the two tests of the searched design (its noise limit, and sizes equal to the committed file)
 are expected failures.
 
+9.6 Script held to the specification's rows
+-------------------------------------------
+
+The script is split into modules that each read on their own. ``design/size_ota.py`` is the
+command line of ``make search`` and ``make sizes``, and the modules below do the work.
+
+=======================  ==========================================================================
+module                   contents
+=======================  ==========================================================================
+``ota_sizing.py``        design point to sizes, topology options, and the model at a corner
+``ota_noise.py``         held-output noise estimate and its calibration on the noise bench
+``ota_search.py``        constraints, penalty, differential evolution, nearest point of given sizes
+``ota_report.py``        figures of a sized design, sizes file and point file
+``noise_bench.py``       ``make noise-bench``: runs the noise bench and records its figures
+=======================  ==========================================================================
+
+The search minimises the power of the whole IP at tt. Its hard constraints are the specification's
+rows with the design margins of the plan, and nothing else. They are listed in the table below.
+
+==========================  ====================================================  ==============
+constraint                  held by the model                                     row
+==========================  ====================================================  ==============
+settling                    <= 34 ns, 1 V step from the reset common mode          40 ns
+DC gain                     >= 71 dB at tt, ss_hot, ss_cold and ff_cold            70 dB
+noise                       <= 285 uVrms at 125 C, bcs capacitors, all parts       300 uVrms
+phase margin                >= 58 deg at every corner                              55 deg
+common-mode loops           >= 45 deg, both loops, every corner                    45 deg
+test-mode loop              >= 45 deg with the pad behind 1.5 kohm, every corner   project row
+output common mode          within 10 mV of vcm, every corner                      project row
+power                       <= 3.5 mW for the whole IP at tt                       3.6 mW
+pairs and loads             M1 and M7 at least 50 mV over Vdsat at ss_hot          dc_gain
+tails                       M5 saturated at ss_hot                                 dc_gain
+o1 window                   M3 and M6 50 mV over Vdsat, M9 saturated, at ss_hot     dc_gain
+stage-2 conductance         >= 25 % of its plain value with 5 % cross mismatch      stability
+==========================  ====================================================  ==============
+
+Settling takes the slewing of half the 1 V step a side with the ss_cold currents, then the linear
+settling of the slowest corner, and also each corner on its own, and holds the worst. The drift of
+the open OTA in track is no longer added, because the OTA is reset in track. The 30 ns and 2 mV
+stretch rows, the CMFB divider k, the offset estimate (run C's 3.82 mV at 2 um2, scaled by the
+input pair's area), the plan's noise, power and load-ratio allocations and the input capacitance
+are printed with the figures of a point and constrain nothing.
+
+Each device group has its own channel length (input pair, stage-1 loads, stage-2 pair, stage-2
+loads, stage-3 device, sinks and tails), taken from the swept lengths. M7 and M8 meet at one Vsg
+whatever their lengths. C1, C2 and the load include the CMFB sensing capacitors read from
+``ip/sh_cmfb.spice`` and the off capacitance of the reset switches xr1 and xr2 read from
+``ip/sh_ota.spice`` (about 10 fF a node).
+
+Three options of the netlist default to the present topology: the cross devices xm7b and xm7d
+wider than the diodes (``ota_w7x``), part of each sink on ncm (``ota_w10f``) and part of each
+stage-1 load on pcm (``ota_w3f``). The sizes file carries exactly the parameters that
+``ip/sh_ota.spice`` and ``ip/sh_bias.spice`` use, and a test holds the two sets equal. With the
+cross devices the stage-2 differential conductance is gds6 + gm7a + gds7a + gds7b - gm7b, and
+the constraint keeps a quarter of gds6 + gds7a + gds7b with gm7b raised by 5 % for mismatch.
+
+A trial point that fails to bias (no fixed point, a density outside the tables, any error of the
+sizing) gets a penalty instead of an error, graded by the step at which it failed. The search
+starts from the committed sizes: their nearest design point is fitted from the closed-loop poles
+and zeros at ss_hot and the densities and lengths at tt.
+
+9.7 Noise model and its calibration
+-----------------------------------
+
+The model counts the sampled 2kT/Cs of both sides at the corner's capacitance, the two flip
+switches S3 at their 450 ohm budget in series with Cs, and the OTA's devices. Each device adds
+its thermal drain noise (gamma from the tables) and its flicker noise, which ``make tables`` now
+sweeps as the PSP model's drain flicker PSD at 1 Hz over ID. The spectra are integrated through
+the closed loop from 1 kHz to 10 GHz, as in the noise bench. The leakage of the off switches over
+one hold (3 to 5 uV) is left out.
+
+``make noise-bench`` runs ``signoff sim signoff/sutor.toml noise --corner tt,ss_hot,ss_cold,ff_cold
+-j 2`` on the committed sizes (extracted OTA core, all at 125 C) and records the printed figures
+in ``design/noise_bench.txt`` with the digest of the sizes file. The model scales the OTA's noise
+power by one factor, the geometric mean over the recorded corners of the bench's hold part (less
+the model's S3) over the model's OTA part. The factor is 1.046, so the uncalibrated OTA part read
+2.2 % low. A record made on other sizes fails, and the target must be run again whenever
+``design/ota_sizes.spice`` changes. The table below compares the calibrated model with the
+recorded bench.
+
+=========  ===============  ===============  ==================
+corner     vn (uVrms)       hold part        error of vn
+           bench / model    bench / model
+=========  ===============  ===============  ==================
+tt         387.1 / 387.1    372.6 / 372.6    -0.01 %
+ss_hot     366.2 / 366.0    352.2 / 352.0    -0.06 %
+ss_cold    366.2 / 366.0    352.2 / 352.0    -0.06 %
+ff_cold    411.8 / 412.2    396.6 / 397.1    +0.10 %
+=========  ===============  ===============  ==================
+
+The noise constraint is the largest estimate of tt, ss and ff at 125 C, each with bcs capacitors.
+
+9.8 Common-mode and test-mode loops on the model
+------------------------------------------------
+
+Each switched-capacitor loop acts in hold as its capacitive divider k (sensing capacitors against
+the controlled gates and the share switches). The model solves the common-mode half-circuit at
+o1, o2 and the output, with Cm1, Cm2 and the stage-2 pair's gate-drain capacitance between them.
+The pairs' tails reject most of the common mode and the stage-2 loads act as diodes to it. Each
+loop is broken at its control node with the other loop closed. The sampled nature of the loops,
+the charge of the share switches and the refresh are not modelled, so the margins are those of a
+continuous loop, and the output level is the systematic offset of the sink density against the
+ncm diode.
+
+The test-mode loop is the differential amplifier in unity gain with each output loaded by the
+pad's 20 pF and 1 Mohm behind the 1.5 kohm rppd route (scaled for the corner), without the
+(1 - beta) Cs share of the hold load. The model of the committed sizes gives 58.8 to 62.5 deg,
+and a test shows that without the isolation resistor the margin falls under 45 deg.
+
+
+9.9 Search on the specification's rows
+--------------------------------------
+
+The search ran with the fixed seed, the present topology, a population of 10 a variable and
+250 generations on two processes, starting from the committed sizes (``size_ota.py --search
+--workers 2 --maxiter 250 --popsize 10``). It evaluated 47690 points in 40 minutes, and about half
+of them failed to bias. A sample of 300 random points in the search space shows why: 152 have no
+fixed point (their node capacitances grow faster than their gm), 56 ask for a density outside the
+tables, 2 for a gm/ID outside them, 18 for a sink finger under 0.3 um, 17 for a pole placement
+that does not converge and 7 for a Cm2 under the gate-drain capacitance of M8. Only 48 biased.
+
+No point met every constraint. The least violation (alpha 2.96, zeta 0.727, z1 3.85, z2 -2.37,
+omega_n 6.46e8 rad/s, 2.10 mW for the whole IP) misses settling (37.6 ns against 34), the DC gain
+(61.2 dB at ss_hot against 71) and the noise (304 uVrms against 285). Its figures on the model are
+given in the table below, with the stage-1 and output common-mode loops in that order. It was
+recorded in the build folder only, and the committed point and sizes are unchanged.
+
+=========  =========  ==========  ==========  ==========  ==========  ==========
+corner     gain (dB)  PM (deg)    CM loops    test loop   settling    o1 (V)
+                                  (deg)       (deg)       (ns)
+=========  =========  ==========  ==========  ==========  ==========  ==========
+tt         68.3       61.6        92.6 / 117  57.1        20.9        0.566
+ss_hot     61.2       60.7        93.8 / 119  56.5        23.8        0.605
+ss_cold    71.9       63.3        92.5 / 117  58.5        32.1        0.590
+ff_cold    73.8       63.1        92.2 / 115  58.4        18.2        0.533
+=========  =========  ==========  ==========  ==========  ==========  ==========
+
+The committed hand-tuned sizes give 65.9 dB at ss_hot and 412 uVrms (ff, 125 C) on the same
+model, so the gain at ss_hot and the noise bind together in the present topology, as in the design
+review (D3, E3).
+
 10 Layout
 =========
 

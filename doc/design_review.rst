@@ -225,4 +225,4 @@ all four corners.
      - blocks the sized-by-script requirement
      - scipy's constraint handling in differential evolution with a fixed seed, the recorded point
        in ``design/ota_point.txt``, and ``make sizes`` from that point in seconds.
-     - The search still lands no feasible point (design notes, section 9.5). Listed.
+     - The search still lands no feasible point (design notes, section 9.9). Listed.

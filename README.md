@@ -142,12 +142,14 @@ make test
 ```
 
 `make logic` rebuilds the kit-cell netlist of the control logic from `rtl/sh_ctrl.sv`, and `make tables`
-sweeps the gm/ID tables and the bias block. `make search` runs the OTA design script's search (about
-half an hour on three processes) and records the chosen point in `design/ota_point.txt`, whose
-status line says whether the point meets every limit of the script's model. `make sizes` turns that
-point into sizes in `build/sizes/` in seconds. The netlists still take the hand-tuned sizes of
-`design/ota_sizes.spice`, because the design of the recorded point misses rows that those sizes
-meet (design notes, section 9.5).
+sweeps the gm/ID tables (thermal and flicker noise included) and the bias block. `make search` runs
+the OTA design script's search on two processes, starting from the committed sizes, and records the
+chosen point in `design/ota_point.txt`, whose status line says whether the point meets every
+constraint of the script's model. `make sizes` turns that point into sizes in `build/sizes/` in
+seconds. `make noise-bench` runs the noise bench on the committed sizes and records the figures that
+calibrate the script's noise model (`design/noise_bench.txt`); it must be run again whenever
+`design/ota_sizes.spice` changes. The netlists still take the hand-tuned sizes of
+`design/ota_sizes.spice`, because no searched point has been chosen (design notes, section 9.9).
 
 `make layout` draws the OTA, the common-mode loop and the bias block into `build/gds/`, `make rules`
 checks LU.b and the wide-metal spacing on them, and `make plot` renders `doc/plots/core_layout.png`.
