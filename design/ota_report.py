@@ -4,6 +4,7 @@
 
 import math
 import re
+from dataclasses import replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -71,7 +72,7 @@ def test_mode_margin(lib, model, corner):
     resistance = sizing.PAD_ISOLATION * lib.rppd_factor(corner)
     s = 2j * np.pi * FREQ
     pad = 1 / (resistance + 1 / (s * sizing.PAD_C + 1 / sizing.PAD_R))
-    unity = type(a)(**dict(a.__dict__, cl=cl, beta=1.0))
+    unity = replace(a, cl=cl, beta=1.0)
     return nmc.margin_of(FREQ, unity.open_loop_with(FREQ, pad))[1]
 
 
@@ -111,6 +112,7 @@ def figures(lib, sizes, scale, noise_factor=None):
             "pm": pm,
             "cm_pm": {name: nmc.margin_of(FREQ, loop)[1] for name, loop in loops.items()},
             "test_pm": test_mode_margin(lib, m, c),
+            "g2_diff": common["g2_diff"],
             "g2_share": (common["g2_diff"] - MISMATCH_CROSS * common["gm7x"]) / common["g2_plain"],
             "slew": sr,
             "t_slew": step / sr,
@@ -367,7 +369,7 @@ def report(fig, choice=None, out=print):
     out(f"input      Cin {fig['cin'] * 1e15:.1f} fF, offset sigma about "
         f"{fig['offset_sigma'] * 1e3:.2f} mV from the pair's area")
     out(f"{'corner':<8} {'gain':>5} {'stages dB':>16} {'GBW':>6} {'PM':>5} {'CM1':>5} "
-        f"{'CMo':>5} {'test':>5} {'g2':>5} {'SR':>5} {'slew':>5} {'lin':>5} {'ts':>5} "
+        f"{'CMo':>5} {'test':>5} {'g2 uS':>6} {'kept':>5} {'SR':>5} {'slew':>5} {'lin':>5} {'ts':>5} "
         f"{'o1':>5} {'out':>5} {'worst headroom':>16}")
     for c in CORNERS:
         f = fig[c]
@@ -375,6 +377,6 @@ def report(fig, choice=None, out=print):
         stages = " ".join(f"{v:5.1f}" for v in f["stage_db"])
         out(f"{c:<8} {f['gain_db']:5.1f} {stages:>16} {f['gbw'] / 1e6:6.1f} {f['pm']:5.1f} "
             f"{f['cm_pm']['stage1']:5.1f} {f['cm_pm']['output']:5.1f} {f['test_pm']:5.1f} "
-            f"{f['g2_share']:5.2f} {f['slew'] / 1e6:5.1f} {f['t_slew'] * 1e9:5.2f} "
+            f"{f['g2_diff'] * 1e6:6.1f} {f['g2_share']:5.2f} {f['slew'] / 1e6:5.1f} {f['t_slew'] * 1e9:5.2f} "
             f"{f['t_lin'] * 1e9:5.2f} {f['t_settle'] * 1e9:5.2f} {f['levels']['o1']:5.3f} "
             f"{f['levels']['out']:5.3f} {worst:>4} {f['headroom'][worst] * 1e3:+5.0f} mV")
