@@ -14,8 +14,6 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 import numpy as np
 from scipy import optimize
 
-import devices
-import nmc
 import ota_report as report
 import ota_sizing as sizing
 from ota_sizing import Choice, Topology

@@ -830,7 +830,8 @@ and zeros at ss_hot and the densities and lengths at tt.
 The model counts the sampled 2kT/Cs of both sides at the corner's capacitance, the two flip
 switches S3 at their 450 ohm budget in series with Cs, and the OTA's devices. Each device adds
 its thermal drain noise (gamma from the tables) and its flicker noise, which ``make tables`` now
-sweeps as the PSP model's drain flicker PSD at 1 Hz over ID. The spectra are integrated through
+sweeps as the PSP model's drain flicker PSD at 1 Hz over ID (the kit's exponent efo is 1, so the
+PSD falls as 1/f). The spectra are integrated through
 the closed loop from 1 kHz to 10 GHz, as in the noise bench. The leakage of the off switches over
 one hold (3 to 5 uV) is left out.
 
