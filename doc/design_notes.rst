@@ -905,6 +905,19 @@ The committed hand-tuned sizes give 65.9 dB at ss_hot and 412 uVrms (ff, 125 C) 
 model, so the gain at ss_hot and the noise bind together in the present topology, as in the design
 review (D3, E3).
 
+A second search took the cross devices 10 % wider than the diodes (``--cross-ratio 1.1``, a
+population of 10 and 150 generations, 21 minutes on two processes, 28690 points). It never
+improved on its start, the nearest point of the committed sizes, which with the wider cross
+devices gives 69.9 dB at ss_hot and 81.4 to 88.9 dB at the other corners, but 407 uVrms, and whose
+stage-2 conductance turns negative at ff_cold with the 5 % mismatch allowance (stage 2 at
+36.8 dB). Its placement converges within the 20 passes of a search point but not within the 60
+of a rebuild, so ``make sizes`` reports that this point has no sizes. Neither search changes the
+committed point or sizes.
+
+The recorded point of section 9.5 keeps its values in the new point format. It has no fixed point
+on the present model (M8 near weak inversion at 0.2 um, whose gate grows faster than its gm), so
+``make sizes`` reports that it has no sizes and writes nothing until a new point is recorded.
+
 10 Layout
 =========
 
