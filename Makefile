@@ -7,14 +7,14 @@ VENV           := build/venv
 PYTHON         := $(VENV)/bin/python
 SIGNOFF        ?= signoff
 JOBS           ?= $(shell nproc)
-SEARCH_WORKERS ?= 3
+SEARCH_WORKERS ?= 2
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 REBUILT        := build/rebuilt
 
 # The benches' own scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables search sizes logic logic-flow logic-compare rebuilt layout rules plot plots \
+.PHONY: all venv tables search sizes noise-bench logic logic-flow logic-compare rebuilt layout rules plot plots \
         hold test pytest signoff crossings settle-worst clean
 
 all: logic
@@ -37,10 +37,16 @@ $(VENV)/installed: requirements.txt
 tables: venv
 	$(PYTHON) design/tables.py
 
-# The search takes about half an hour and runs outside CI; it records its point in
+# The search takes about 40 minutes on two processes and runs outside CI; it records its point in
 # design/ota_point.txt, from which `make sizes` writes the sizes in seconds.
 search: venv
-	$(PYTHON) design/size_ota.py --search --workers $(SEARCH_WORKERS)
+	$(PYTHON) design/size_ota.py --search --workers $(SEARCH_WORKERS) --maxiter 250 --popsize 10
+
+# The noise bench on the committed sizes, which calibrates the script's noise
+# model (design/noise_bench.txt). Run it again whenever design/ota_sizes.spice
+# changes, because the record holds the digest of the sizes it was made on.
+noise-bench: layout
+	$(PYTHON) design/noise_bench.py --out build/noise_bench
 
 # The netlists keep the hand-tuned sizes of design/ota_sizes.spice, because the
 # design of the recorded point misses rows that those sizes meet. Its sizes are
