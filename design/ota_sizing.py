@@ -92,16 +92,22 @@ def netlist_parameters(path):
 class Fixed:
     """Sizes that sit in the netlists as literals."""
     sense_side: float          # CMFB sensing capacitor, square, um
-    reset1: dict               # xr1 across o1p and o1n (PMOS)
-    reset2: dict               # xr2 across o2p and o2n (NMOS)
+    reset1: list               # (kind, size) of each reset switch across o1p and o1n
+    reset2: list               # across o2p and o2n
+    reset3: list               # across the outputs
 
     @classmethod
     def from_netlists(cls, folder=IP):
         sense = instance_sizes(Path(folder) / "sh_cmfb.spice", "xccp")
         if abs(sense["w"] - sense["l"]) > 1e-9:
             raise ValueError("the CMFB sensing capacitor is not square")
-        return cls(sense["w"], instance_sizes(Path(folder) / "sh_ota.spice", "xr1"),
-                   instance_sizes(Path(folder) / "sh_ota.spice", "xr2"))
+        ota = Path(folder) / "sh_ota.spice"
+
+        def switches(*names):
+            return [("pmos" if name.endswith("p") else "nmos", instance_sizes(ota, name))
+                    for name in names]
+        return cls(sense["w"], switches("xr1n", "xr1p"), switches("xr2"),
+                   switches("xr3n", "xr3p"))
 
 
 # ------------------------------------------------------------------------------
@@ -453,8 +459,9 @@ def corner_model(lib, sizes, corner, scale, cap_corner=None, fixed=None):
     cm1 = lib.cmim(sizes.cm1_side * 1e-6, sizes.cm1_side * 1e-6, cap_corner)
     cm2 = lib.cmim(sizes.cm2_side * 1e-6, sizes.cm2_side * 1e-6, cap_corner)
     sense = lib.cmim(fixed.sense_side * 1e-6, fixed.sense_side * 1e-6, cap_corner)
-    reset1 = off_capacitance(lib, dict(fixed.reset1, kind="pmos"), corner)
-    reset2 = off_capacitance(lib, dict(fixed.reset2, kind="nmos"), corner)
+    reset1, reset2, reset3 = (sum(off_capacitance(lib, dict(size, kind=kind), corner)
+                                  for kind, size in switches)
+                              for switches in (fixed.reset1, fixed.reset2, fixed.reset3))
 
     # CMFB dividers: only the controlled part of a split device loads ctl
     share1 = sizes.m3.w_um / load.w_um
@@ -469,7 +476,7 @@ def corner_model(lib, sizes, corner, scale, cap_corner=None, fixed=None):
     c2 = (WIRE_C2 * capf + (p["m8"].cgg - p["m8"].cgd) + p["m7"].cgg + p["m7x"].cgg
           + p["m6"].cdd + p["m7"].cdd + p["m7x"].cdd + reset2)
     cl = ((C_NEXT + (1 - BETA) * C_SAMPLE + WIRE_OUT) * capf + sense + C_CMFB_SWITCH
-          + p["m8"].cdd - p["m8"].cgd + p["m10"].cdd)
+          + p["m8"].cdd - p["m8"].cgd + p["m10"].cdd + reset3)
 
     # the cross devices feed o2 back positively, differentially
     g2 = p["m6"].gds + p["m7"].gm + p["m7"].gds + p["m7x"].gds - p["m7x"].gm

@@ -28,7 +28,7 @@ PAPER = dict(alpha=1.03, zeta=0.80, z1=2.67, z2=-2.03, wn=2.78e9)
 
 # a design point inside the search bounds; its sizes go through the same
 # rounding, writing and reading as the output of `make sizes`
-POINT = sizing.Choice(alpha=1.5, zeta=0.7, z1=3.5, z2=-1.5, wn=6e8, gmid1=10.0, gmid3=7.0,
+POINT = sizing.Choice(alpha=1.5, zeta=0.7, z1=3.5, z2=-1.5, wn=5e8, gmid1=10.0, gmid3=7.0,
                       gmid6=10.0, gmid8=12.0, gmid10=9.0, l1=0.5, l3=0.5, l6=0.5, l7=0.3,
                       l8=0.3, l10=0.5, l_tail=1.0, o1_drop=0.025, cmi_ratio=4.0)
 
@@ -247,7 +247,7 @@ def test_noise_bench_lines_are_parsed():
 
 def test_noise_violating_point_is_rejected(lib, scale):
     # a fast, lightly compensated shape puts most of the noise of stage 2 out
-    noisy = replace(POINT, alpha=0.8, zeta=0.6, z1=1.6, z2=-1.2, wn=8e8, gmid1=12.0,
+    noisy = replace(POINT, alpha=0.8, zeta=0.6, z1=1.6, z2=-1.2, wn=7.5e8, gmid1=12.0,
                     gmid3=9.0, gmid6=12.0, gmid8=11.0, gmid10=8.0, l1=0.3, l6=0.3, l8=0.2,
                     l7=0.2, o1_drop=0.05, cmi_ratio=3.0)
     sizes = sizing.design(lib, noisy, scale)
@@ -428,8 +428,9 @@ def test_stage1_level_follows_the_load_bias_density(lib, scale, chosen):
 
 
 def test_reset_switches_load_the_internal_nodes(lib):
-    c = sizing.off_capacitance(lib, dict(sizing.FIXED.reset1, kind="pmos"), "tt")
-    assert 5e-15 < c < 40e-15
+    for switches in (sizing.FIXED.reset1, sizing.FIXED.reset2, sizing.FIXED.reset3):
+        c = sum(sizing.off_capacitance(lib, dict(size, kind=kind), "tt") for kind, size in switches)
+        assert 5e-15 < c < 80e-15
 
 
 # ------------------------------------------------------------------------------
