@@ -45,7 +45,23 @@ rbeside2n outn xdut.ctl2 1e15 noisy=0
 * their 20 pF from 0 V once the mode starts.
 .ic v(atp)=0.63 v(atn)=0.63
 
-.tran 0.1n 1500n 0 1n
+* ------------------------------------------------------------------------------
+* Time step and operating points
+* ------------------------------------------------------------------------------
+* The clock edges set the step count. At a source's breakpoint ngspice cuts the
+* next step to 1/10 of the way to the next breakpoint and the order to 1, so
+* each 0.125 ns clock ramp cost about eight short steps. minbreak=0.2n drops any
+* breakpoint within 0.2 ns of the present time point: the end of every ramp, and
+* the start of one that a step has come that close to. The error estimate then
+* sets the steps through the edges, and trtol=50 lets it take longer ones through
+* the logic's transitions. Between the edges the circuit is quiet, so the largest
+* step is 10 ns. Together they cut the transient's Newton iterations to 0.28 of
+* those with trtol=7 and 1 ns, and move the read by less than 2 uV (design notes
+* 7.15). Every operating point of this circuit needs gmin stepping, so the plain
+* Newton start, which always fails here, is skipped (noopiter).
+.option trtol=50 minbreak=0.2n noopiter
+
+.tran 0.1n 1500n 0 10n
 .control
 save v(atp) v(atn) v(outp) v(outn) v(vcm)
 save v(xdut.o1p) v(xdut.o1n) v(xdut.ctl1) v(xdut.ctl2) v(xdut.tmu) v(xdut.xp) v(xdut.xn)
@@ -93,53 +109,119 @@ alter rbeside1n = 1e9
 alter rbeside2p = 1e9
 alter rbeside2n = 1e9
 
-* Values pass between the plots of the operating points as shell variables.
+* Values pass between the plots of the analyses as shell variables.
 let first_volts = ($read_level) / 1000
 set applied = "$&first_volts"
 set hold2 = "$&hold2_level"
 set output_target = "$&vcm_level"
-set slope = 0
+set nulled = 0
+set sweep = 1
 
 * A servo of high gain in one operating point can land on a railed solution, so
-* the null is found by Newton steps on the applied input from the read, which
-* lies near the null. Each step is limited to 0.2 mV, because from a saturated
-* output the slope is small and a full step lands on the other rail. The output
-* loop's level is corrected at every step.
+* the null is found by Newton steps on the applied input (from the read, which
+* lies near the null) and on the output loop's level together. The output
+* difference and the output loop's error are taken as linear in both. Their four
+* slopes come from one dc sweep over four points: the present point, the input
+* 5 uV higher, and both with the level 10 mV higher. Only the first point of a
+* sweep starts cold; the others start from it. After a sweep each step takes one
+* operating point, and the two main slopes are updated from the last two points
+* (secant). A step that does not cut both errors by four times, where they are
+* not already small, makes the next step sweep again. Each input step is limited
+* to 0.2 mV, because from a saturated output the slope is small and a full step
+* lands on the other rail, and each level step to 0.3 V.
 repeat 8
+  if $sweep = 1
+    let input_stop = ($applied) + 7.5e-6
+    let level_stop = ($hold2) + 1.5e-2
+    set input_stop = "$&input_stop"
+    set level_stop = "$&level_stop"
+    dc vdiff $applied $input_stop 5e-6 vhold2 $hold2 $level_stop 1e-2
+    let points = length(v(outp))
+    if points <> 4
+      echo "offset: the null sweep gave $&points points, not 4"
+      quit 1
+    end
+    let out_volts = v(outp) - v(outn)
+    let output_error = ($output_target) - (v(outp) + v(outn)) / 2
+    let out_now = out_volts[0]
+    let error_now = output_error[0]
+    let input_now = v(xdut.xp)[0] - v(xdut.xn)[0]
+    let out_input = (out_volts[1] - out_volts[0]) / 5e-6
+    let out_level = (out_volts[2] - out_volts[0]) / 1e-2
+    let error_input = (output_error[1] - output_error[0]) / 5e-6
+    let error_level = (output_error[2] - output_error[0]) / 1e-2
+    set out_level = "$&out_level"
+    set error_input = "$&error_input"
+    set sweep = 0
+  else
+    alter vdiff dc = $applied
+    alter vhold2 dc = $hold2
+    op
+    let out_now = v(outp) - v(outn)
+    let error_now = ($output_target) - (v(outp) + v(outn)) / 2
+    let input_now = v(xdut.xp) - v(xdut.xn)
+    let input_moved = ($applied) - ($applied_before)
+    let level_moved = ($hold2) - ($hold2_before)
+    let out_input = $out_input
+    let error_level = $error_level
+    if abs(input_moved) > 1e-8
+      let out_input = (out_now - ($out_before) - ($out_level) * level_moved) / input_moved
+    end
+    if abs(level_moved) > 1e-5
+      let error_level = (error_now - ($error_before) - ($error_input) * input_moved) / level_moved
+    end
+    if abs(out_now) > 1e-3 & abs(out_now) > abs($out_before) / 4
+      set sweep = 1
+    end
+    if abs(error_now) > 1e-3 & abs(error_now) > abs($error_before) / 4
+      set sweep = 1
+    end
+  end
+  set out_input = "$&out_input"
+  set error_level = "$&error_level"
+  if abs(out_now) < 1e-4 & abs(error_now) < 5e-4
+    set nulled = 1
+    break
+  end
+  let determinant = out_input * error_level - ($out_level) * ($error_input)
+  let input_step = (($out_level) * error_now - error_level * out_now) / determinant
+  let level_step = (($error_input) * out_now - out_input * error_now) / determinant
+  if input_step > 2e-4
+    let input_step = 2e-4
+  end
+  if input_step < -2e-4
+    let input_step = -2e-4
+  end
+  if level_step > 0.3
+    let level_step = 0.3
+  end
+  if level_step < -0.3
+    let level_step = -0.3
+  end
+  let next_volts = ($applied) + input_step
+  let next_level = ($hold2) + level_step
+  set applied_before = "$applied"
+  set hold2_before = "$hold2"
+  set out_before = "$&out_now"
+  set error_before = "$&error_now"
+  set applied = "$&next_volts"
+  set hold2 = "$&next_level"
+end
+
+* The null is read at the last point solved. A search that used all its steps
+* ends on one more operating point at the last step's values.
+if $nulled = 0
   alter vdiff dc = $applied
   alter vhold2 dc = $hold2
   op
-  let out_volts = v(outp) - v(outn)
-  let output_error = ($output_target) - (v(outp) + v(outn)) / 2
-  if abs(out_volts) < 1e-4 & abs(output_error) < 5e-4
-    break
-  end
-  let next_2 = ($hold2) - 2 * output_error
-  set hold2 = "$&next_2"
-  set out_first = "$&out_volts"
-  let second_volts = ($applied) + 5e-6
-  set second = "$&second_volts"
-  alter vdiff dc = $second
-  op
-  let slope_volts = (v(outp) - v(outn) - ($out_first)) / 5e-6
-  set slope = "$&slope_volts"
-  let step_volts = -($out_first) / slope_volts
-  if step_volts > 2e-4
-    let step_volts = 2e-4
-  end
-  if step_volts < -2e-4
-    let step_volts = -2e-4
-  end
-  let next_volts = ($applied) + step_volts
-  set applied = "$&next_volts"
+  let out_now = v(outp) - v(outn)
+  let error_now = ($output_target) - (v(outp) + v(outn)) / 2
+  let input_now = v(xdut.xp) - v(xdut.xn)
 end
-alter vdiff dc = $applied
-alter vhold2 dc = $hold2
-op
-let vos_mv = 1000 * (v(xdut.xp) - v(xdut.xn))
-let residue_mv = 1000 * (v(outp) - v(outn))
-let output_cm = (v(outp) + v(outn)) / 2
-let gain_at_null = ($slope)
+let vos_mv = 1000 * input_now
+let residue_mv = 1000 * out_now
+let output_cm = ($output_target) - error_now
+let gain_at_null = $out_input
 print vos_mv residue_mv gain_at_null output_cm
 
 * A null that the steps did not reach leaves no figure.
