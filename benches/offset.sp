@@ -48,20 +48,20 @@ rbeside2n outn xdut.ctl2 1e15 noisy=0
 * ------------------------------------------------------------------------------
 * Time step and operating points
 * ------------------------------------------------------------------------------
-* The clock edges set the step count. At a source's breakpoint ngspice cuts the
-* next step to 1/10 of the way to the next breakpoint and the order to 1, so
-* each 0.125 ns clock ramp cost about eight short steps. minbreak=0.2n drops any
-* breakpoint within 0.2 ns of the present time point: the end of every ramp, and
-* the start of one that a step has come that close to. The error estimate then
-* sets the steps through the edges, and trtol=50 lets it take longer ones through
-* the logic's transitions. Between the edges the circuit is quiet, so the largest
-* step is 10 ns. Together they cut the transient's Newton iterations to 0.28 of
-* those with trtol=7 and 1 ns, and move the read by less than 2 uV (design notes
-* 7.15). Every operating point of this circuit needs gmin stepping, so the plain
-* Newton start, which always fails here, is skipped (noopiter).
-.option trtol=50 minbreak=0.2n noopiter
+* The clock edges set the step count: at each end of a clock's 0.125 ns ramp
+* ngspice restarts at first order with a step of a few ps, and the step can only
+* double from there. trtol=100 and chgtol=1e-13 let the error estimate take
+* longer steps through the logic's transitions, and between the edges, where
+* the circuit is quiet, the largest step is 20 ns. Together they cut the
+* transient's Newton iterations to 0.35 of those with the defaults and 1 ns, and
+* move the read by a few uV (design notes 7.15). The breakpoints at the
+* ramps' ends are kept: dropping them (minbreak) stopped two samples at ss_cold
+* with a time step too small. Every operating point of this circuit needs gmin
+* stepping, so the plain Newton start, which always fails here, is skipped
+* (noopiter).
+.option trtol=100 chgtol=1e-13 noopiter
 
-.tran 0.1n 1500n 0 10n
+.tran 0.1n 1500n 0 20n
 .control
 save v(atp) v(atn) v(outp) v(outn) v(vcm)
 save v(xdut.o1p) v(xdut.o1n) v(xdut.ctl1) v(xdut.ctl2) v(xdut.tmu) v(xdut.xp) v(xdut.xn)
