@@ -90,21 +90,29 @@ row is still missed there (section 8.2).
 Without a reset the OTA runs open during ck1 with both inputs on vcmi, and its outputs drift from
 the last held value toward the rails. At ff, 1.08 V and 125 C the held -0.45 V drifted to -0.49 V
 in track, the reversal to +0.45 V kicked xp to 1.176 V against vdda at 1.08 V, and that sample
-erred by 2.51 mV (design review, D5). Shorting only the outputs or only the stage-1 nodes leaves
-the other stages to integrate their offset (E4), so the o1 pair and the o2 pair are each shorted
-on ph1 (xr1, xr2). ph1 stops in test modes 01 and 11, so the unity-gain loop is never reset.
+erred by 2.51 mV (design review, D5). The OTA is now reset on ph1, which stops in test modes 01
+and 11, so the unity-gain loop is never shorted.
 
-The residue that a reset switch leaves is its Ron times the stage's offset current, amplified by
-every later stage, so each switch needs gm Ron well under one. o1 sits near 0.6 V, where a PMOS
-with its gate at 0 V still conducts at ss_cold (15 kohm for 4 um at 0.5 um, where an NMOS at the
-same node is weaker), and o2 near 0.5 V suits an NMOS (1.6 kohm for 4 um). Both are 16 um at
-0.5 um in four fingers. Their off capacitance adds about 5 fF to each node.
+The first reset shorted the o1 pair with a PMOS and the o2 pair with an NMOS (xr1, xr2, 16 um at
+0.5 um), as the revised plan proposed (E4). On the present sizes it brought the held error at the
+crossing to 0.566 mV and the settling at ss_cold from 27.04 to 18.72 ns (commit 93e252a, sim). On
+the larger stage 1 of the seventh noise attempt (section 8.5) it failed: at ss_cold the
+differential output still sat at -0.615 V at the end of track, o1 at -0.106 V and o2 at
+-0.033 V, decaying with a time constant near 50 ns (schematic probe). o1 rested at 0.43 V there,
+where a PMOS with its gate at 0 V does not conduct, and the output stage, still open, multiplied
+Cm1 and Cm2 by its gain, so each short had to discharge several times its own capacitance.
 
-With the reset in (commit 93e252a, sim, drawn core extracted), the held error at ff, 1.08 V (logic
-at 1.08 V too) and 125 C is 0.566 mV, and the top plates stay at least 286 mV inside the rails
-over the function bench at ff_cold. The 1 V step now starts from the output common mode, and the
-settle bench gives 12.26 ns at tt and 18.72 ns at ss_cold, against 15.98 and 27.04 ns in run G.
-Both cases are project rows of signoff/sutor.toml (function_fast_hot_low, top_plate_excursion).
+Every stage is now shorted: a transmission gate across o1 (xr1n, 32 um, and xr1p, 16 um), an
+NMOS across o2 (xr2, 32 um) and a transmission gate across the outputs (xr3n, 16 um, and xr3p,
+32 um), all at 0.5 um. With the outputs held together Cm1 and Cm2 see no Miller gain, and the
+same trial sizes end the track within 4 uV on every stage and settle in 32.5 ns at ss_cold
+instead of 45.2 ns. The switches add 10 to 30 fF of off capacitance to each node, which the
+design script counts. On the present sizes (commit b606d26, sim, drawn core extracted) the held
+error is at most 0.349 mV over the four corners (ss_hot), 0.576 mV at ff, 1.08 V and 125 C, the
+top plates stay at least 88 mV inside the rails, settling takes 14.56 ns at tt and 17.25 ns at
+ss_cold, and the phase margins read 62.3 and 59.0 deg at ss_cold and ff_cold (test-mode loop
+46.2 deg at ss_cold). The crossing and the excursion are project rows of signoff/sutor.toml
+(function_fast_hot_low, top_plate_excursion).
 
 4 Common-mode feedback
 ======================
@@ -586,6 +594,27 @@ because signoff gives each of the three faults two jobs, and the fault on the mo
 model bench at four corners in two rounds of about 5.5 minutes. A largest step of 0.2 ns in the
 settle deck gave 16.00 ns at tt against 15.98 ns with 0.1 ns and saved 19 % of its time, and
 ``trtol=1`` with 1 ns steps gave 20.0 ns, so the settle deck keeps 0.1 ns.
+
+7.16 Phase margin a turn high
+-----------------------------
+
+ngspice's ``cph`` unwraps the loop gain's phase from the lowest frequency, and near a notch of the
+common-mode loop gain it can step a whole turn the wrong way. On the trial sizes of section 8.5 the
+loop bench printed 410.6 and 422.6 deg for the common-mode loops, which would have passed a 45 deg
+row whatever the loop did. Every phase margin (loop, test-mode and OTA-alone benches) is now the
+principal angle of 180 deg plus the phase at the crossing, between -180 and 180 deg. The same
+readings become 50.6 and 62.6 deg. The present sizes read as before (91.6 and 90.8 deg at tt and
+ff_cold, sim at commit 7d0112f).
+
+7.17 Small-signal holds out of step
+-----------------------------------
+
+The loop, open-loop and noise benches correct their DC holds from the common-mode errors of trial
+operating points. Eight fixed steps left the trial sizes of section 8.5 27.9 to 44.2 mV off the
+transient at ff_cold in the noise bench, because each correction moved the inputs' level by only a
+tenth of the rule's step there. The steps now go on until every level is within 0.1 mV, up to 24
+operating points. The same deck then lands within 1.17 mV (noise 290.5 uV, against 300.9 uV read
+at the wrong operating point), and the present sizes within 0.05 mV (sim at commit 7147462).
 
 8 Unmet rows
 ============
