@@ -603,8 +603,8 @@ common-mode loop gain it can step a whole turn the wrong way. On the trial sizes
 loop bench printed 410.6 and 422.6 deg for the common-mode loops, which would have passed a 45 deg
 row whatever the loop did. Every phase margin (loop, test-mode and OTA-alone benches) is now the
 principal angle of 180 deg plus the phase at the crossing, between -180 and 180 deg. The same
-readings become 50.6 and 62.6 deg. The present sizes read as before (91.6 and 90.8 deg at tt and
-ff_cold, sim at commit 7d0112f).
+readings become 50.6 and 62.6 deg. The present sizes read 92.8 and 91.1 deg at ss_cold and ff_cold,
+as before (sim at commit b606d26).
 
 7.17 Small-signal holds out of step
 -----------------------------------
@@ -614,7 +614,7 @@ operating points. Eight fixed steps left the trial sizes of section 8.5 27.9 to 
 transient at ff_cold in the noise bench, because each correction moved the inputs' level by only a
 tenth of the rule's step there. The steps now go on until every level is within 0.1 mV, up to 24
 operating points. The same deck then lands within 1.17 mV (noise 290.5 uV, against 300.9 uV read
-at the wrong operating point), and the present sizes within 0.05 mV (sim at commit 7147462).
+at the wrong operating point), and the present sizes within 0.05 mV (sim at commit b606d26).
 
 8 Unmet rows
 ============
