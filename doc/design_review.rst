@@ -226,3 +226,112 @@ all four corners.
      - scipy's constraint handling in differential evolution with a fixed seed, the recorded point
        in ``design/ota_point.txt``, and ``make sizes`` from that point in seconds.
      - The search still lands no feasible point (design notes, section 9.9). Listed.
+
+4 Findings of the drawn core's review
+=====================================
+
+The drawn core (run G) was reviewed with per-device noise and operating-point runs on the
+schematic OTA, and the plan was fixed for each finding. The table gives the failing case, its
+severity, the fix as built, and the test or run that covers it with its result. Run J is
+``.ci/run`` on a clean clone at commit dadb7e9, with the full reset in track.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 22 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result so far
+   * - D1
+     - Stage 1 runs in strong inversion at 0.5 um, with loads as noisy as the input pair (noise
+       at ff_cold, 125 C: M3 187 uV, M1 147 uV).
+     - blocks noise and dc_gain
+     - Tried: input pair 24 um at 1 um, loads 25 um at 1 um, Cm1 near 3 pF (design notes,
+       section 8.5). Not kept.
+     - The trial's noise bench read 290.5 uV at ff_cold and 277.9 uV at tt (sim, drawn core),
+       but the trial missed other rows. The present sizes keep the finding open (noise listed).
+   * - D2
+     - The stage-2 stack does not fit 1.08 V at ss_hot, so M6 sits near triode and both tails are
+       in triode.
+     - blocks noise and dc_gain
+     - Tried: stage 2 at 17 to 22 x nb2 with Cm2 near 1.75 pF, wider tails and a lower-density
+       pcm diode (section 8.5). Not kept.
+     - A schematic probe of the trial found both tails still in triode at every corner (t2
+       0.091 V against a Vdsat of 0.198 V at ss_hot). The design script now holds the o1 window
+       and the tails as constraints. Open (stage12-headroom listed).
+   * - D3
+     - Stage-3 gain is set by the 0.5 um sinks.
+     - blocks dc_gain
+     - Not changed. The trials took the gain from the stage-2 cross devices instead, whose
+       mismatch margin was too thin (section 8.5).
+     - Open and listed under dc_gain.
+   * - D4
+     - The design script was held to plan allocations and stretch goals, and its noise model read
+       1.31 times low.
+     - blocks the sized-by-script requirement
+     - The script is split into sizing, noise, search and report modules. Its hard constraints are
+       the specification's rows with their margins, channel lengths are search variables, the
+       noise model takes thermal and flicker noise from the tables and is calibrated on the
+       noise bench, and a point that fails to bias is penalised (design notes, 9.6 to 9.9).
+     - pytest: the model lands within 0.1 % of the noise bench on the committed sizes (one
+       factor, 1.046, fitted on the same sizes). The search lands no feasible point, and on the
+       trial sizes of section 8.5 the model reads 410 uV against the bench's 299 uV. Listed
+       (design-script-search, rebuilt-sizes).
+   * - D5
+     - The open OTA runs toward the rails in track, and at ff, 1.08 V and 125 C the flip kicks
+       xp to 1.176 V and that sample errs by 2.51 mV.
+     - blocks the function row at a crossing
+     - Every stage is shorted on ph1: a transmission gate across o1, an NMOS across o2 and a
+       transmission gate across the outputs, off in test modes 01 and 11 (design notes, 3.4).
+     - Project rows function_fast_hot_low (held error at ff, 1.08 V, 125 C) and
+       top_plate_excursion. Sim at commit b606d26: 0.576 mV and 88 mV inside the rails at worst.
+
+5 Findings of the revised plan's review
+=======================================
+
+The plan as revised for D1 to D5 was reviewed by hand on the project's gm/ID tables and a
+three-node model. The table follows the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 22 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result so far
+   * - E1
+     - k of at least 0.7 on 1 um sinks needs about 2.6 pF of sensing a side and breaks the node
+       capacitance budgets.
+     - blocks phase_margin, or power
+     - k is a printed figure of the script, not a constraint. C1 and CL count the sensing
+       capacitors, and the script can split each sink between ctl2 and ncm.
+     - The trials found the common-mode loops lose their margin through the large Cm1, not
+       through k: 39.5 deg at ff_cold with 9 um sensing capacitors, 58.6 deg with 12.7 um
+       (section 8.5). The present sizes give 91.1 deg (sim). Open (cmfb-divider listed).
+   * - E2
+     - The stage-2 loads cannot be both quiet and low in Vsg at ss_hot.
+     - blocks noise or dc_gain
+     - The o1 window and the tails are constraints of the script.
+     - See D2. Open.
+   * - E3
+     - 72 dB at ss_hot is at the edge with 1 um devices.
+     - costs all dc_gain margin
+     - The script's gain constraint is 71 dB at every corner, with a channel length for each
+       device group.
+     - The search's least violation gives 61.2 dB at ss_hot on the model. Open.
+   * - E4
+     - Shorting only the outputs or only stage 1 leaves the other stages to integrate their
+       offset.
+     - costs settling margin on mismatch samples
+     - The o1 pair, the o2 pair and the outputs are all shorted on ph1 (see D5).
+     - ``make settle-worst`` with the reset in (design notes, section 11.2).
+   * - E5
+     - The noise constraint left no room for the model's error.
+     - costs noise margin
+     - The sampled kT/C is counted at the bcs capacitance and the constraint is 285 uV on the
+       calibrated model.
+     - pytest: the model within 5 % of the noise bench on the committed sizes (0.1 %).
