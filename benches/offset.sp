@@ -77,6 +77,8 @@ if test_switch < 0.6
 end
 let pads = v(atp) - v(atn)
 meas tran read_volts avg pads from=1400n to=1500n
+let input_diff = v(xdut.xp) - v(xdut.xn)
+meas tran input_volts avg input_diff from=1400n to=1500n
 meas tran o1_p find v(xdut.o1p) at=1498n
 meas tran o1_n find v(xdut.o1n) at=1498n
 meas tran out_p find v(outp) at=1498n
@@ -110,25 +112,26 @@ alter rbeside2p = 1e9
 alter rbeside2n = 1e9
 
 * Values pass between the plots of the analyses as shell variables.
-let first_volts = ($read_level) / 1000
-set applied = "$&first_volts"
+set applied = "$&input_volts"
 set hold2 = "$&hold2_level"
 set output_target = "$&vcm_level"
 set nulled = 0
 set sweep = 1
 
 * A servo of high gain in one operating point can land on a railed solution, so
-* the null is found by Newton steps on the applied input (from the read, which
-* lies near the null) and on the output loop's level together. The output
-* difference and the output loop's error are taken as linear in both. Their four
-* slopes come from one dc sweep over four points: the present point, the input
-* 5 uV higher, and both with the level 10 mV higher. Only the first point of a
-* sweep starts cold; the others start from it. After a sweep each step takes one
-* operating point, and the two main slopes are updated from the last two points
-* (secant). A step that does not cut both errors by four times, where they are
-* not already small, makes the next step sweep again. Each input step is limited
-* to 0.2 mV, because from a saturated output the slope is small and a full step
-* lands on the other rail, and each level step to 0.3 V.
+* the null is found by Newton steps on the applied input and on the output loop's
+* level together. The input starts from the OTA's own input difference over the
+* read's period, which lies nearer the null than the read, since the drop in the
+* pad routes is not in it. The output difference and the output loop's error are
+* taken as linear in both. Their four slopes come from one dc sweep over four
+* points: the present point, the input 5 uV higher, and both with the level 10 mV
+* higher. Only the first point of a sweep starts cold; the others start from it.
+* After a sweep each step takes one operating point, and the two main slopes are
+* updated from the last two points (secant). A step that does not cut both errors
+* by four times, where they are not already small, makes the next step sweep
+* again. Each input step is limited to 0.2 mV, because from a saturated output
+* the slope is small and a full step lands on the other rail, and each level step
+* to 0.3 V.
 repeat 8
   if $sweep = 1
     let input_stop = ($applied) + 7.5e-6
