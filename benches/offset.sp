@@ -48,20 +48,14 @@ rbeside2n outn xdut.ctl2 1e15 noisy=0
 * ------------------------------------------------------------------------------
 * Time step and operating points
 * ------------------------------------------------------------------------------
-* The clock edges set the step count: at each end of a clock's 0.125 ns ramp
-* ngspice restarts at first order with a step of a few ps, and the step can only
-* double from there. trtol=100 and chgtol=1e-13 let the error estimate take
-* longer steps through the logic's transitions, and between the edges, where
-* the circuit is quiet, the largest step is 20 ns. Together they cut the
-* transient's Newton iterations to 0.35 of those with the defaults and 1 ns, and
-* move the read by a few uV (design notes 7.15). The breakpoints at the
-* ramps' ends are kept: dropping them (minbreak) stopped two samples at ss_cold
-* with a time step too small. Every operating point of this circuit needs gmin
-* stepping, so the plain Newton start, which always fails here, is skipped
-* (noopiter).
-.option trtol=100 chgtol=1e-13 noopiter
+* The transient keeps ngspice's default error estimate and a 1 ns largest step.
+* A looser estimate (trtol=100, 20 ns steps) took a third of the time, but at a
+* ck1 edge of one sample in 80 it stopped with a time step too small (design
+* notes 7.15). Every operating point of this circuit needs gmin stepping, so the
+* plain Newton start, which always fails here, is skipped (noopiter).
+.option noopiter
 
-.tran 0.1n 1500n 0 20n
+.tran 0.1n 1500n 0 1n
 .control
 save v(atp) v(atn) v(outp) v(outn) v(vcm)
 save v(xdut.o1p) v(xdut.o1n) v(xdut.ctl1) v(xdut.ctl2) v(xdut.tmu) v(xdut.xp) v(xdut.xn)
@@ -119,19 +113,19 @@ set nulled = 0
 set sweep = 1
 
 * A servo of high gain in one operating point can land on a railed solution, so
-* the null is found by Newton steps on the applied input and on the output loop's
-* level together. The input starts from the OTA's own input difference over the
-* read's period, which lies nearer the null than the read, since the drop in the
-* pad routes is not in it. The output difference and the output loop's error are
-* taken as linear in both. Their four slopes come from one dc sweep over four
-* points: the present point, the input 5 uV higher, and both with the level 10 mV
-* higher. Only the first point of a sweep starts cold; the others start from it.
-* After a sweep each step takes one operating point, and the two main slopes are
-* updated from the last two points (secant). A step that does not cut both errors
-* by four times, where they are not already small, makes the next step sweep
-* again. Each input step is limited to 0.2 mV, because from a saturated output
-* the slope is small and a full step lands on the other rail, and each level step
-* to 0.3 V.
+* the null is found by Newton steps on the applied input and on the output
+* loop's level together. The input starts from the OTA's own input difference
+* over the read's period, which leaves out the drop in the pad routes and lay
+* nearer the null than the read in 55 of 80 samples. The output difference and
+* the output loop's error are taken as linear in both. Their four slopes come
+* from one dc sweep over four points: the present point, the input 5 uV higher,
+* and both with the level 10 mV higher. Only the first point of a sweep starts
+* cold; the others start from it. After a sweep each step takes one operating
+* point, and the two main slopes are updated from the last two points (secant).
+* A step that does not cut both errors by four times, where they are not already
+* small, makes the next step sweep again. Each input step is limited to 0.2 mV,
+* because from a saturated output the slope is small and a full step lands on
+* the other rail, and each level step to 0.3 V.
 repeat 8
   if $sweep = 1
     let input_stop = ($applied) + 7.5e-6
