@@ -595,6 +595,111 @@ model bench at four corners in two rounds of about 5.5 minutes. A largest step o
 settle deck gave 16.00 ns at tt against 15.98 ns with 0.1 ns and saved 19 % of its time, and
 ``trtol=1`` with 1 ns steps gave 20.0 ns, so the settle deck keeps 0.1 ns.
 
+7.15 Offset bench time
+----------------------
+
+The offset bench took 96 s a sample in run G. Its time was measured on the deck of ``signoff sim
+signoff/sutor.toml offset --corner tt,ss_cold --samples 3 -j 2`` at commit 6900e33, run again in
+ngspice with time stamps: at ss_cold sample 3 the 1.5 us transient took 44.5 s and the null search
+11 s, in eight operating points of about 1.4 s each, all of them dynamic gmin stepping after a
+failed plain Newton start. Most of the transient's 3737 time points lie at the clock edges. At each
+end of a 0.125 ns clock ramp ngspice restarts at first order with a step of a few ps, which can
+only double from one step to the next; between the edges the 1 ns largest step sets the rest. The
+bench now differs in three points (commits 8d9590d, 1156cd0 and b990ed2):
+
+* The transient takes ``trtol=100``, ``chgtol=1e-13`` and a 20 ns largest step. Its length, the
+  start of mode 01 at 500.5 ns, the read over 1.4 to 1.5 us and the pads' ``.ic`` are as before.
+* ``noopiter`` skips the plain Newton start of every operating point. An operating point then takes
+  0.94 s against 1.45 s, and the transient starts from the same solution within 1 nV.
+* The null search takes the four slopes of the output difference and the output loop's error, on
+  the applied input and on the output loop's level, from one dc sweep of four points, of which only
+  the first starts cold. It then steps with one operating point a step, updates the two main slopes
+  by secant, and sweeps again where a step cuts an error by less than four times. It starts from
+  the OTA's own input difference over the read's period, which leaves out the drop in the pad
+  routes and lay nearer the null than the read in 55 of 80 samples. The search used two operating
+  points a step, moved the level by twice its error, and ended on one more point: 588 cold
+  solutions over the 80 samples (4 to 8 each), now 246 (2 to 4 each). The null and its limits are
+  as before: output difference under 0.1 mV, output common mode within 0.5 mV of vcm, input steps
+  of at most 0.2 mV, eight steps, and no figure for a residue of 1 mV or more. Level steps are now
+  limited to 0.3 V.
+
+The transient alone at ss_cold sample 3, with the other settings of each line as before (time
+points tried and Newton iterations from ngspice; the read is the bench's, in mV):
+
+====================================================  =========  ==========  =========
+transient settings                                    points     iterations  read
+====================================================  =========  ==========  =========
+trtol 7, 1 ns (the bench before)                      3737       12150       -4.00901
+trtol 7, 5 ns                                         2719       10086       -4.00922
+trtol 50, 5 ns                                        1419       5820        -4.00991
+trtol 100, 5 ns                                       1221       5179        -4.00830
+trtol 50, 10 ns                                       1311       5574        -4.01054
+trtol 100, chgtol 1e-13, 10 ns                        949        4373        -4.00837
+trtol 200, chgtol 1e-13, 10 ns                        899        4273        -4.00826
+trtol 100, chgtol 1e-13, 20 ns (kept)                 908        4272        -4.00940
+trtol 50, 10 ns, minbreak 0.2 ns                      668        3445        -4.01000
+====================================================  =========  ==========  =========
+
+Tried and not kept:
+
+* ``minbreak=0.2n`` drops the breakpoints at the ends of the clock ramps, and cut the transient to
+  3445 iterations. In a run of all 80 samples at commit 8d9590d it stopped samples 16 and 17 at
+  ss_cold with a time step too small at 849.49 ns, inside a falling ck1 ramp. Sample 16 stopped
+  there also with 0.13 ns, with 5 ns steps and without ``noopiter``, and both pass without
+  minbreak.
+* Clocks from a smooth behavioural source, which sets no breakpoints: the steps passed over the
+  edges and the run stopped with a time step too small at 599 ns.
+* The KLU solver: 161968 iterations against 10086 with Sparse on the same deck.
+* An earlier mode 01. The synchronisers need five ck1 edges after reset, and reset is already
+  released before the first. With trtol 50, 5 ns steps and minbreak, clocks 90 ns earlier (first
+  ck1 edge at 10.5 ns, reset released at 5 ns, read over 1.31 to 1.41 us) saved 1 % of the
+  iterations, because the first hold costs few steps, and gave the same read within 0.01 uV. The
+  bench keeps clocks.inc.
+* The pads' ``.ic`` at 0.59 V, near their settled level at ss_cold, instead of 0.63 V: 0.6 % more
+  iterations and 0.08 uV on the read (same settings). Each pad (20 pF behind about 6 kohm at
+  ss_cold) follows the output common mode with a time constant of about 0.13 us, and mode 01 lasts
+  1 us before the read.
+* A shorter transient. At ss_cold sample 3 the read, averaged over the 100 ns up to each time, was
+  -3.8940 mV at 1.0 us, -4.0090 mV at 1.5 us, -4.0222 mV at 2 us and -4.0237 mV at 3 us. It still
+  moves 8.6 uV in the last 100 ns, so the length stays.
+* Fewer saved vectors: the bench saves only the 12 vectors it reads, and its operating points read
+  4 of them.
+
+Both benches ran on the same 80 samples, 20 fixed seeds at each of the four corners: the new one as
+``signoff sim signoff/sutor.toml offset --samples 20 -j 2`` at commit b990ed2, and the bench of
+commit 6900e33 on the decks of that run's folders with its own body put back (the same deck text
+that signoff writes for it), two runs at a time with ngspice. Every sample of both gave a figure.
+Times are the wall time of each run, two side by side with other work on the machine:
+
+=========  ============  ============  ============  ============  ============  ============
+corner     worst error   worst error   time before   time after    read change   Vos change
+           before (mV)   after (mV)    (s)           (s)           (uV)          (uV)
+=========  ============  ============  ============  ============  ============  ============
+tt         0.04331       0.04532       64.3          24.5          2.55          0.36
+ss_hot     0.17448       0.17288       69.9          23.0          3.63          0.28
+ss_cold    0.12789       0.12569       70.0          28.2          7.26          0.39
+ff_cold    0.01986       0.01801       62.5          21.9          3.34          0.40
+=========  ============  ============  ============  ============  ============  ============
+
+The times are means over the 20 samples, and the changes the largest over them. The new bench's
+runs took 18.7 to 36.6 s, the old one's 50.8 to 103.1 s. The worst samples were 5 at tt, 14 at
+ss_hot and 18 at ss_cold before and after, and at ff_cold 18 before and 2 after. The read error of
+any sample moved by at most 5.66 uV. The run of the new bench took 16.4 minutes for the 80 samples.
+Pairs of runs started together, so that both saw the same load, gave the new bench 0.32 to 0.42 of
+the time of the old one (sample 1 at each corner, wall time, load 11 to 13) and 0.35 to 0.40
+(sample 2, CPU time, load 5 to 9). At ss_cold sample 2 the new bench took 21.3 s: 1.4 s to read the
+deck, 16.2 s for the transient (4531 Newton iterations) and 3.7 s for the null (a sweep of 1.7 s
+and two operating points). At run G's 96 s a sample these ratios would give 31 to 40 s; that was
+not measured with eight runs side by side.
+
+The read moved most at ss_cold sample 14, whose offset (9.24 mV) is among the largest. Two tight
+runs of its transient, ``trtol=1`` with 0.5 ns steps and ``reltol=1e-4`` with the old steps, both
+read 9.24244 mV: the bench before read 9.24308 mV and the new one 9.23582 mV. With ``trtol=100``
+alone (20 ns steps) the read is 9.23934 mV, and with ``trtol=50`` alone 9.24687 mV. The error
+follows the output common mode at the read, which the looser error estimate sets up to 0.7 mV off
+through the output loop's switch edges. It is a few uV at ss_cold, within the 0.02 mV by which the
+read was allowed to move in this comparison.
+
 7.16 Phase margin a turn high
 -----------------------------
 
