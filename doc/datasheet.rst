@@ -8,7 +8,8 @@ Sutor sample-and-hold datasheet
 Sutor is a fully differential, bottom-plate, flip-around sample-and-hold for the front of a
 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. Each side samples its input on a 1 pF MIM capacitor
 while ck1 is high and flips that capacitor around a three-stage nested-Miller OTA while ck2 is
-high, so the held output equals the sampled input with a gain of +1. Two switched-capacitor loops
+high, so the held output equals the sampled input with a gain of +1. While ck1 is high every stage
+of the OTA is shorted, so each hold starts from the output common mode. Two switched-capacitor loops
 set the common mode of the OTA's first stage and of its outputs, and a constant-gm block on rppd
 biases every stage. The switches are transmission gates driven by a small control block of kit
 standard cells, which shapes the phases from ck1 and ck2 and decodes the test pins. In test mode
@@ -120,7 +121,8 @@ the pads' current does not flow in the feedback path.
 
 The IP takes two non-overlapping clocks from the ADC's clock generator. The control block makes the
 switch phases from them, so that the top-plate switch S2 opens before the input switch S1
-(bottom-plate sampling) and the flip switch S3 never conducts while S1 does.
+(bottom-plate sampling) and the flip switch S3 never conducts while S1 does. The OTA's reset
+switches follow ph1, which stops in test modes 01 and 11, so the unity-gain loop is never reset.
 
 .. list-table::
    :header-rows: 1
@@ -161,10 +163,9 @@ cuts a phase short.
 5 Electrical characteristics
 ============================
 
-Every figure of this section comes from run G, ``.ci/run`` on a clean clone at commit 1a0399d,
+Every figure of this section comes from run M, ``.ci/run`` on a clean clone at commit 5834947,
 whose ``signoff run signoff/sutor.toml -j 8`` simulated the whole IP in ngspice at the four corners
-of the table below. Run H, the same on a clean clone at commit 9feadae, gave every figure again, to
-the last printed digit. The source column says what was simulated.
+of the table below. The source column says what was simulated.
 
 * extracted: sh_ota, sh_cmfb and sh_bias from their drawn layout (capacitance only), with the flip
   network, the test multiplexer and the logic from their netlists with estimated wire loads. The
@@ -225,42 +226,42 @@ at each corner. Rows marked "tt only" are specified at the typical corner, and t
      - status
    * - held error (mV)
      - <= 1.0
-     - 0.125
-     - 0.687
-     - 0.107
-     - 0.078
+     - 0.128
+     - 0.349
+     - 0.108
+     - 0.084
      - extracted
      - met
    * - settling to 0.05 % of a 1 V step (ns)
      - <= 40
-     - 15.98
-     - 16.24
-     - 27.04
-     - 15.05
+     - 14.56
+     - 16.28
+     - 17.25
+     - 14.58
      - extracted
      - met
    * - settling, stretch goal (ns)
      - <= 30
-     - 15.98
-     - 16.24
-     - 27.04
-     - 15.05
+     - 14.56
+     - 16.28
+     - 17.25
+     - 14.58
      - extracted
      - met
    * - hold-loop phase margin (deg)
      - >= 55
-     - 62.9
-     - 64.5
-     - 63.6
-     - 61.1
+     - 61.3
+     - 63.3
+     - 62.3
+     - 59.0
      - extracted
      - met
    * - common-mode loops' phase margin (deg)
      - >= 45
-     - 91.6
-     - 91.9
-     - 92.7
-     - 90.7
+     - 91.8
+     - 92.1
+     - 92.8
+     - 91.1
      - extracted
      - met
    * - bias start-up from zero (us)
@@ -274,9 +275,9 @@ at each corner. Rows marked "tt only" are specified at the typical corner, and t
    * - open-loop DC gain (dB)
      - >= 70
      - 73.5
-     - 65.0
+     - 65.1
      - 75.4
-     - 77.5
+     - 77.6
      - extracted
      - missed at ss_hot
    * - SFDR, 64 held samples at 781.25 kHz (dB)
@@ -284,17 +285,17 @@ at each corner. Rows marked "tt only" are specified at the typical corner, and t
      - 86.7
      - 76.6
      - 66.3
-     - 100.2
+     - 99.5
      - extracted
      - met
    * - held-output noise at 125 C, estimate (uVrms)
      - <= 300
-     - 384
-     - 364
-     - 364
-     - 409
+     - 389.6
+     - 368.0
+     - 368.0
+     - 414.9
      - extracted
-     - missed
+     - missed at tt and ss_hot and ss_cold and ff_cold
    * - power, tt only (mW)
      - <= 3.6
      - 2.57
@@ -305,26 +306,26 @@ at each corner. Rows marked "tt only" are specified at the typical corner, and t
      - met
    * - offset read error, worst of 20 samples (mV)
      - <= 0.3
-     - 0.044
-     - 0.238
+     - 0.043
+     - 0.182
      - 0.161
-     - 0.017
+     - 0.023
      - extracted
      - met
    * - offset sigma, stretch goal, tt only (mV)
      - <= 2
-     - 2.01
+     - 4.10
      -
      -
      -
      - extracted
-     - missed
+     - missed at tt
    * - model settling against the transistors (%)
      - <= 10
-     - 3.25
-     - 0.46
-     - 7.17
-     - 3.29
+     - 2.06
+     - 6.37
+     - 2.53
+     - 4.83
      - model, extracted
      - met
 
@@ -332,7 +333,7 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis:
 2kT/Cs of both sides, taken from the capacitors' value at the corner and 125 C, plus the
 differential output noise of the hold configuration from ``.noise`` (1 kHz to 10 GHz), plus the
 shot noise of the leakage into the floating top plates over one hold. At tt these parts are
-104.8, 369.7 and 4.2 uVrms. The OTA's own devices give most of the hold part (design notes,
+104.8, 375.2 and 4.2 uVrms. The OTA's own devices give most of the hold part (design notes,
 section 8.1).
 
 The project adds rows of its own, which the table gives in the same way.
@@ -375,10 +376,10 @@ The project adds rows of its own, which the table gives in the same way.
      - missed at ss_cold
    * - test-mode loop phase margin (deg)
      - >= 45
-     - 56.2
-     - 60.4
-     - 47.6
-     - 53.1
+     - 54.5
+     - 59.0
+     - 46.2
+     - 50.9
      - extracted
      - met
    * - bias read error at atb (%)
@@ -391,26 +392,42 @@ The project adds rows of its own, which the table gives in the same way.
      - met
    * - stage-2 pair Vds over Vdsat (mV)
      - >= 0
-     - 312
-     - 57.1
-     - 265
-     - 535
+     - 311.6
+     - 57.7
+     - 264.8
+     - 534.1
+     - extracted
+     - met
+   * - held error at ff, 1.08 V, 125 C, ff_cold column (mV)
+     - <= 1.0
+     -
+     -
+     -
+     - 0.576
+     - extracted
+     - met
+   * - top plates beyond the rails, negative inside (mV)
+     - <= 0
+     - -299
+     - -88
+     - -230
+     - -303
      - extracted
      - met
    * - model settling time (ns)
      - <= 40
-     - 15.46
-     - 16.31
-     - 25.10
-     - 15.55
+     - 14.26
+     - 15.24
+     - 16.82
+     - 13.87
      - model
      - met
    * - model SFDR, 4096 samples (dB)
      - >= 60
-     - 84.2
-     - 83.5
-     - 85.8
-     - 84.6
+     - 84.0
+     - 83.4
+     - 85.6
+     - 84.4
      - model
      - met
 
@@ -419,18 +436,19 @@ tt, 16.2 ns at ss_hot, 29.3 ns at ss_cold and 16.5 ns at ff_cold (``make settle-
 offset samples, extracted).
 
 Three more project rows hold the operating point of the small-signal benches to that of their
-transient within 5 mV. The worst was 2.51 mV (noise bench, ff_cold at 125 C).
+transient within 5 mV. The worst was 0.07 mV (loop and open-loop benches, tt).
 
 6 Real-number model
 ===================
 
 The real-number model (``model/sutor_sh.sv``, Icarus) carries the records that are too long for
-transistors. Each held sample follows the track-phase jump of the open OTA, a slew-limited ramp
+transistors. Each held sample follows the track-phase jump of the OTA, which the reset in track brings to
+the common mode, then a slew-limited ramp
 at the measured slew rate, and third-order linear settling in closed form from the closed-loop
 poles and zeros, with the closed-loop gain error, the offset and seeded Gaussian noise added. The
 model bench takes its parameters at each corner from block benches of the same run and compares
 the model's 0.05 % settling time with the transistors' on the settle row's step. The table gives
-the parameters and the model's figures from run G. The spectrum is that of 4096 held samples of a
+the parameters and the model's figures from run M. The spectrum is that of 4096 held samples of a
 0.9 Vpp sine at bin 321 (783.7 kHz), and the noise floor is per bin, relative to the fundamental.
 
 .. list-table::
@@ -449,44 +467,44 @@ the parameters and the model's figures from run G. The spectrum is that of 4096 
      - 181
    * - DC gain (dB)
      - 73.5
-     - 65.0
+     - 65.1
      - 75.4
-     - 77.5
+     - 77.6
    * - feedback factor
      - 0.961
      - 0.961
      - 0.962
      - 0.962
    * - noise used by the model, corner temperature (uVrms)
-     - 336
-     - 363
-     - 280
-     - 322
+     - 342
+     - 368
+     - 284
+     - 329
    * - model settling time (ns)
-     - 15.46
-     - 16.31
-     - 25.10
-     - 15.55
+     - 14.26
+     - 15.24
+     - 16.82
+     - 13.87
    * - transistor settling time (ns)
-     - 15.98
-     - 16.24
-     - 27.04
-     - 15.05
+     - 14.56
+     - 16.28
+     - 17.25
+     - 14.58
    * - SFDR (dB)
-     - 84.2
-     - 83.5
-     - 85.8
-     - 84.6
+     - 84.0
+     - 83.4
+     - 85.6
+     - 84.4
    * - SNDR (dB)
-     - 59.6
-     - 58.9
-     - 61.2
-     - 60.0
+     - 59.5
+     - 58.8
+     - 61.1
+     - 59.8
    * - noise floor per bin (dBc)
-     - -92.7
-     - -92.0
-     - -94.3
-     - -93.1
+     - -92.6
+     - -91.9
+     - -94.2
+     - -92.9
 
 The model has no static nonlinearity, so its SFDR is set by its noise and does not show the
 switches' distortion, which limits the 64-sample SFDR of the transistors at ss_cold (66.3 dB). Its
@@ -498,7 +516,7 @@ SNDR follows the noise, which the model takes at the corner's own temperature.
 The control block (``rtl/sh_ctrl.sv``) holds eight flip-flops and 35 kit cells placed by hand: two
 clock-gating cells, the delay cell of ph1 and four cells in each of the eight switch drivers. The
 transistor benches simulate its kit-cell netlist ``ip/sh_ctrl.spice``, built by Yosys. The table
-gives the logic's own checks from run G.
+gives the logic's own checks from run M.
 
 .. list-table::
    :header-rows: 1
@@ -532,7 +550,7 @@ transistor bench simulates that delay.
 
 The OTA, the common-mode loop and the bias block are drawn by ``layout/draw_cells.py`` from their
 netlists. The input pair is common-centroid (ABBA) with dummies, and Cm1 and Cm2 are cap_cmim with
-their Metal5 plate on the low-impedance node. ``signoff run signoff/core.toml`` in run G gave zero
+their Metal5 plate on the low-impedance node. ``signoff run signoff/core.toml`` in run M gave zero
 DRC errors and an LVS match on each cell, and ended SIGNOFF PASS. The table gives the cells' areas.
 
 .. list-table::
@@ -543,7 +561,7 @@ DRC errors and an LVS match on each cell, and ended SIGNOFF PASS. The table give
      - area (um2)
      - drawn as
    * - sh_ota
-     - 11661
+     - 13012
      - one per IP
    * - sh_cmfb
      - 3733
@@ -557,7 +575,7 @@ The flip network, the test multiplexer and the logic are not drawn.
 9 Curves
 ========
 
-Each plot below was made by ``doc/make_plots.py`` from the run folders of run G.
+Each plot below was made by ``doc/make_plots.py`` from the run folders of run M.
 
 .. image:: plots/settling.png
    :width: 640
@@ -587,15 +605,19 @@ The model's 4096-point spectrum at tt.
 
 These rows and parts are not met or not built, and stand in the project's pending list.
 
-* DC gain misses 70 dB at ss_hot (65.0 dB), after six recorded attempts (design notes, 8.2).
-* The noise estimate misses 300 uVrms at every corner (364 to 409 uVrms), after six recorded
-  attempts (design notes, 8.1).
+* DC gain misses 70 dB at ss_hot (65.1 dB), after seven recorded attempts (design notes, 8.2 and
+  8.5). The seventh met it (72.1 dB) but lost the offset read at ss_hot and was not kept.
+* The noise estimate misses 300 uVrms at every corner (368 to 415 uVrms), after seven recorded
+  attempts (design notes, 8.1 and 8.5). The seventh met it (281.5 uVrms) and was not kept, as
+  above.
 * S1 and S3 miss their on-resistance budgets at ss_cold (and S1 at ss_hot). The bootstrapped
   switches that would meet them are not built.
-* The stretch goal of 2 mV offset sigma is missed by 0.01 mV (2.01 mV at tt).
-* The corner crossings miss the held error, the DC gain and S1 at 125 C (design notes, 11.1).
+* The stretch goal of 2 mV offset sigma is missed (4.10 mV at tt over the 20 samples).
+* The corner crossings miss the DC gain at both hot crossings and S1 at ss_hot with bcs passives
+  (design notes, 11.1).
 * The design script finds no feasible point, so the OTA keeps hand-tuned sizes.
-* Both common-mode loops' divider ratio of 0.7 and each stage-1 and stage-2 device's 50 mV over
-  Vdsat at ss_hot are not met.
+* Both common-mode loops' divider ratio of 0.7, the outputs within 10 mV of vcm, and each stage-1
+  and stage-2 device's 50 mV over Vdsat at ss_hot are not met.
+* The offset bench takes about 54 s a sample against a target of 40 s.
 * A reset asserted in mode 01 or 11 just before a clock rise can start that phase late, and the
   routed logic's clock-tree delay is not simulated with the transistors.

@@ -1,6 +1,6 @@
-=================================
+==================================
 Sutor sample-and-hold design notes
-=================================
+==================================
 
 1 Purpose
 =========
@@ -16,7 +16,10 @@ E and F are ``.ci/run`` on a clean clone at commits f1f50b4, e90c4dd and 0d3d440
 of section 4.3, and runs D and F the present circuit. Runs G and H are ``.ci/run`` on clean clones
 at commits 1a0399d and 9feadae, on the circuit of run F with the model, the logic bench, the flow
 and the settle bench's 0.1 ns step added. Run H gave every row figure of run G
-again, to the last printed digit.
+again, to the last printed digit. Run J is ``.ci/run`` on a clean clone at commit dadb7e9, on the sizes of run G with the full
+reset of section 3.4. Runs K and L are the same on the trial sizes of section 8.5, which were not
+kept, each stopped once its offset bench had shown what sections 7.15 and 8.5 record. Run M is ``.ci/run`` on a clean clone at commit 5834947, on the sizes of run G
+with the full reset and the bench fixes of sections 7.15 to 7.17.
 
 2 Bias block
 ============
@@ -113,6 +116,11 @@ top plates stay at least 88 mV inside the rails, settling takes 14.56 ns at tt a
 ss_cold, and the phase margins read 62.3 and 59.0 deg at ss_cold and ff_cold (test-mode loop
 46.2 deg at ss_cold). The crossing and the excursion are project rows of signoff/sutor.toml
 (function_fast_hot_low, top_plate_excursion).
+
+The offset samples moved with the reset switches in: over the same 20 fixed seeds the offset sigma
+at tt reads 4.10 mV in run M against 2.01 mV in run G, and the worst read error 0.182 mV (ss_hot)
+against 0.238 mV. The switches are off in mode 01. Whether the added devices shift the mismatch
+draws of the others, or their leakage moves the offset, was not checked.
 
 4 Common-mode feedback
 ======================
@@ -437,7 +445,7 @@ internal offset did not converge. For that operating point S3 and the refresh sw
 so no plate floats.
 
 7.6 Offset null on a railed solution
------------------------------------
+------------------------------------
 
 The first offset bench found the internal offset by a high-gain servo in the operating point. In
 22 of 80 samples it converged on a railed solution with the inputs at 3 to 3.7 V. The bench now
@@ -462,7 +470,7 @@ from a 1 us transient in mode 11, each averaged over the last 100 ns, and the wh
 measure after their start-up samples. The cause of the fallback has not been traced yet.
 
 7.9 Operating points without the transient fallback
---------------------------------------------------
+---------------------------------------------------
 
 With both clocks low at t = 0 the bottom plates, the top plates and every capacitor of the
 common-mode loops floated, and the ck2 gating latch of the logic had no defined state, so ngspice
@@ -700,6 +708,12 @@ follows the output common mode at the read, which the looser error estimate sets
 through the output loop's switch edges. It is a few uV at ss_cold, within the 0.02 mV by which the
 read was allowed to move in this comparison.
 
+The looser transient did not hold on the circuits that followed. In run J one sample of 80
+(ss_hot, sample 19) and in run K another (ss_cold, sample 7) stopped with a time step too small at
+400.9 ns, on a ck1 edge, so the figure was lost and the row failed. The transient is back at the
+default error estimate and 1 ns steps. The faster null search and ``noopiter`` stay, and run M
+takes 54 s a sample on average (41 to 72 s, eight runs side by side) against a target of 40 s (listed as offset-bench-time).
+
 7.16 Phase margin a turn high
 -----------------------------
 
@@ -768,8 +782,11 @@ on the schematic (section 9.5), so they were not kept.
 
 With the noise parts counted apart (section 7.9) the present sizes give 381 uVrms at tt,
 360 uVrms at ss_hot and ss_cold and 405 uVrms at ff_cold (sim, 125 C). The OTA's own hold-phase
-part is 366 to 390 uV of that, so the OTA alone is over the whole row. The noise row stays on the
-pending list.
+part is 366 to 390 uV of that, so the OTA alone is over the whole row.
+
+Attempt 7, the redesign of section 8.5, met the row (281.5 uV at ff_cold in run L) but failed the
+offset read at ss_hot, so it was not kept. Run M gives 415 uVrms at ff_cold and 390 uVrms at tt on the present sizes with the
+full reset. The noise row stays on the pending list.
 
 8.2 DC gain at ss_hot
 ---------------------
@@ -805,8 +822,11 @@ gain. These sizes were not kept (section 9.5).
 
 On the present sizes the settled start of the benches (section 7.9) puts the outputs at their
 settled common mode instead of a level still climbing from the rail, and the open-loop bench gives
-64.3 dB at ss_hot with the stage-2 pair 38 mV over its Vdsat (sim). The row stays on the pending
-list.
+64.3 dB at ss_hot with the stage-2 pair 38 mV over its Vdsat (sim).
+
+Attempt 7, the redesign of section 8.5, met the row (72.1 dB at ss_hot in run L) but failed the
+offset read at ss_hot, so it was not kept. Run M gives 65.1 dB at ss_hot on the present sizes.
+The row stays on the pending list.
 
 8.3 Power against the plan's budget
 -----------------------------------
@@ -821,6 +841,129 @@ S1 and S3 miss their budgets at ss_cold (554 and 968 ohm in run A) and S1 also a
 (228 ohm). The held error, SFDR, phase margin and settling still meet their rows at ss_cold,
 because the hold loop and the input source tolerate the higher Ron at 10 MS/s. The bootstrapped
 S1 and S3 are on the pending list.
+
+8.5 Seventh attempt on noise and gain
+-------------------------------------
+
+The seventh attempt followed the reviews of the drawn core and of the revised plan: the input pair
+in moderate inversion at 1 um, the stage-1 loads at 1 um, Cm1 near 3 pF, stage 2 at about three
+times its current with Cm2 near 1.75 pF, and the cross devices of the stage-2 loads wider than the
+diodes. Every figure below is from ``signoff sim`` with the core drawn and extracted and the reset
+in track, unless it says schematic. The table gives the sizes of the first complete point, t6.
+
+=================  ===========  ======  =======================================
+group              W            L       note
+=================  ===========  ======  =======================================
+input pair         24 um        1 um    8 fingers
+stage-1 loads      25 um        1 um
+stage-1 tail       78 um        1 um    13 x nb1
+stage-2 pair       32 um        0.5 um
+stage-2 loads      14.4 um      0.3 um  cross devices 15.68 um (1.089 x)
+stage-2 tail       204 um       1 um    17 x nb2, nb2 diode doubled
+stage-3 device     150 um       0.3 um
+sinks              45 um        0.5 um  unchanged
+Cm1, Cm2           44.7, 34.1   um      squares, about 3.0 and 1.75 pF
+vcmi replica       3.7 um       1 um    the input pair's length
+=================  ===========  ======  =======================================
+
+The trials toward t6 were these.
+
+- t1, the trial of the drawn core's review: 284.7 uV at ff_cold, but 68.2 dB at ss_hot.
+- t2, t1 with a 5 um, 1 um pcm diode: o1 rose from 0.46 to 0.63 V at ss_hot, the stage-2 pair
+  kept only 52 mV and the gain fell to 66.2 dB. Taken back.
+- t3, t1 with the cross devices 9 % wider: 73.6 dB at ss_hot and 88.8 dB at ff_cold (stage 2
+  35.5 dB), 285.1 uV, but 55.3 and 54.4 deg of phase margin at tt and ff_cold.
+- t4, t3 with M8 at 180 um: 55.7 and 55.3 deg. Taken back.
+- t5, 17 x nb1 in stage 1 and Cm2 at 1.5 pF: 60.1 and 56.0 deg, 74.5 dB, but 313 uV.
+- t6, t5 with 13 x nb1 and Cm2 at 1.75 pF (table above).
+
+With the full reset in track (section 3.4), t6 gave 277.9 uV at tt and 290.5 uV at ff_cold,
+74.3 dB at ss_hot (stages 21.6, 28.5 and 24.2 dB) and 89.2 dB at ff_cold with stage 2 at
+35.8 dB, and settled in 32.5 ns at ss_cold. Three rows failed. The differential phase margin was
+55.6 deg at ss_cold, the first-stage common-mode loop 39.5 deg at ff_cold, and the test-mode loop
+29.6 deg at ss_cold.
+
+- Test-mode loop. The unity-gain switches xu1 and xu2 sit in the feedback path and form a pole
+  with the input pair's gate, now near 0.2 pF. Three times as wide they took ss_cold from 29.6 to
+  40.7 deg, ten times to 45.7 deg, and a 150 kohm pad route changed nothing (41.3 deg). The test
+  loop stays about 15 deg under the hold loop, as it did in run G.
+- Common-mode loops. A bisection at ff_cold put the loss on the stage-1 changes alone (the first
+  loop from 90 to 48 deg), which couple the common modes of o1 and of the outputs through the
+  threefold Cm1. CMFB sensing capacitors at twice the area (12.7 um) gave 58.6 and 72.0 deg at
+  ff_cold for 1.1 deg of differential margin, and at half the area the loops lost their crossing
+  at ss_cold.
+- Stage-2 current 1.3 times (t6c): 63.5 and 65.4 deg at ss_cold and ff_cold, and the test loop
+  47.8 deg at ss_cold with the threefold switches.
+- A schematic probe of t6c found both tails in triode at every corner (t2 0.091 V against a
+  Vdsat of 0.198 V at ss_hot, 0.043 V against 0.109 V at ss_cold, where I9 fell to 203 uA). The
+  output common mode then sat 26 to 44 mV off vcm, because M8 fell short of the sinks' current
+  and ctl2 rested 45 to 55 mV under ncm. Wider tails and a smaller pcm diode (t6e) raised t2 only
+  to 0.14 V at ss_hot.
+
+From t6c, with the threefold switches and the 12.7 um sensing capacitors, the tails were brought
+into saturation and the noise recovered.
+
+- u0, t6c as described: 298.75 uV at ff_cold, 74.68 dB at ss_hot, margins of at least 62.8 deg
+  (differential), 57.2 deg (common mode) and 46.8 deg (test loop), 31.9 ns, but both tails in
+  triode (t2 0.089 V against 0.198 V at ss_hot).
+- u1 to u3, a smaller pcm diode, M6 at 56 um and wider tails (schematic probe only): the stage-2
+  tail saturated at ss_hot, but not the input tail at ss_cold.
+- u4 and u5, the input pair at 32 um and a longer vcmi replica resistor (38 um): every level
+  fitted and the gain read 72.9 dB at ss_hot, but the noise rose to 325.2 uV at ff_cold and the
+  test loop fell to 39.2 deg. With the tails saturated, I9 was no longer held down by its triode
+  tail, and every stage-2 and stage-3 device gave about 13 % more noise.
+- u6 to u8, the input pair back at 24 um and the stage-2 tail at 16 x nb2: 313.9 uV.
+- u9, Cm1 and Cm2 at 1.2 times the area: 283.1 uV, with the input tail 6 mV under its Vdsat at
+  ss_cold.
+- u10, the vcmi replica resistor at 48 um and the pcm diode at 4 um: the last trial, below.
+
+The last trial, u10, differs from t6 in the stage-1 tail (twice the width with its diode,
+13 x nb1), the stage-2 pair (56 um), the stage-2 loads (24.32 um with the cross devices at
+26.48 um), the stage-2 tail (16 x nb2), the stage-3 device (195 um, 8 x M7), Cm1 and Cm2 (53.5 and
+40.8 um squares, about 4.3 and 2.5 pF), the pcm diode (4 um at 0.5 um) and the vcmi replica
+resistor (48 um), with the CMFB sensing capacitors at 12.7 um and the unity-gain switches three
+times as wide. Its sizes are given here only, because they were not kept.
+
+=================  ===========  ======  =======================================
+group              W            L       note
+=================  ===========  ======  =======================================
+input pair         24 um        1 um
+stage-1 loads      25 um        1 um
+stage-1 tail       156 um       1 um    13 x nb1 (diode 12 um)
+stage-2 pair       56 um        0.5 um
+stage-2 loads      24.32 um     0.3 um  cross devices 26.48 um (1.089 x)
+stage-2 tail       192 um       1 um    16 x nb2 (diode 12 um)
+stage-3 device     195 um       0.3 um  8 x M7
+sinks              45 um        0.5 um
+=================  ===========  ======  =======================================
+
+Run L (and run K before it) gave u10 these figures at tt, ss_hot, ss_cold and ff_cold, drawn core
+extracted: noise 260.9, 248.7, 248.7 and 281.5 uV (125 C), DC gain 82.9, 72.1, 85.9 and 88.9 dB
+(stage 2 at 34.4 dB at ff_cold), phase margin 69.4, 70.0, 67.8 and 69.5 deg, common-mode margins
+of at least 99.3 deg, settling 23.4, 28.2, 31.2 and 19.3 ns, held error at most 0.262 mV, 2.67 mW
+at tt and an offset sigma of 1.19 mV over the 20 samples at tt. Both binding rows were met. The
+offset read failed: at ss_hot 13 of the 20 samples read more than 0.3 mV off their internal
+offset, up to 1.14 mV (sample 17), while the other corners stayed under 0.25 mV. The read is
+taken in unity gain with the outputs at vcmi, and the offset is nulled with the outputs at vcm,
+and with the stage-2 cross devices the offset follows the output common mode, which u10 also
+leaves 26 to 53 mV off vcm in hold (loop bench). These sizes were therefore not kept, and the
+netlists keep the sizes of run G.
+
+Three further faults of u10 stand in the way. The stage-2 gain rests on the cross devices'
+positive feedback, and the design script's model finds the stage-2 differential conductance
+negative at ss_cold and ff_cold when the cross devices are allowed 5 % of mismatch, with no bench
+figure yet to hold it on the mismatch samples. On bc91626, an earlier point of the same family,
+the model bench's closed-loop fit left 3.96 % of rms error at ss_cold against its 3 % limit. And
+the design script's model, calibrated on u10 for its noise (278.4 uV against the bench's
+281.5 uV), reads 57.7 ns of settling against 31.2 ns and 76.4 dB at ss_hot against 72.1 dB, so
+its search cannot yet size this family.
+
+What would close the two rows, on this analysis: the u10 allocation for noise (stage 1 in
+moderate inversion at 1 um, Cm1 near 4.3 pF, Cm2 near 2.5 pF, tails saturated), with the gain
+taken without positive feedback, from 1 um sinks split between ctl2 and ncm and a longer stage-2
+pair, and the output common mode brought to vcm by sizing M8 against the sinks at the ncm
+density, so that the offset no longer depends on the output level. The design script's settling
+and gain estimates must first be brought to within a few percent of the benches on u10.
 
 9 Design script
 ===============
@@ -1181,6 +1324,28 @@ corner crossings.
 A second run on the split sink of section 4.6 gave the same misses (held error 2.32 and 1.16 mV,
 DC gain 63.1 and 60.9 dB) and an output common mode 16.5 mV from vcm at ss_hot_bcs.
 
+``make crossings JOBS=2`` ran again on the present sizes with the full reset of section 3.4
+(commit 5834947, drawn cells extracted, the test-mode bench driven by the logic). The table gives
+the figures.
+
+==================================  ===========  ===========  ===========  ============
+figure (row)                        ff_hot_low   ss_hot_bcs   ff_cold_wcs  limit
+==================================  ===========  ===========  ===========  ============
+start-up (us), startup              0.872        0.936        0.942        <= 10
+DC gain (dB), dc_gain               63.3         61.1         77.7         >= 70
+stage-2 pair margin (mV)            111          11.4         527          >= 0
+phase margin (deg)                  63.5         61.1         61.7         >= 55
+common-mode margin (deg)            92.6         91.4         93.7         >= 45
+S1 / S2 / S3 Ron (ohm)              111/321/200  228/727/408  67/313/118   150/2000/450
+test-mode loop margin (deg)         58.5         56.4         54.8         >= 45
+bias read error (%)                 0.72         1.47         1.76         <= 5
+held error (mV), function           0.434        0.574        0.081        <= 1.0
+top plates beyond the rails (mV)    -121         -56          -296         <= 0
+==================================  ===========  ===========  ===========  ============
+
+The reset mends the held error at both hot crossings (from 2.39 and 1.11 mV). The DC gain still
+misses at both hot crossings and S1 at ss_hot_bcs, as at ss_hot, and these stay listed.
+
 11.2 Settling at the largest offset
 -----------------------------------
 
@@ -1220,6 +1385,12 @@ ff_cold   20      -5.25        16.52         15.05
 ========  ======  ===========  ============  ===================
 
 The largest offset adds up to 2.2 ns, and ss_cold keeps 10.8 ns of margin to the 40 ns row.
+
+With the full reset in track the same target ran on run M's offset samples, one corner at a time
+(``benches/settle_worst.py --corners CORNER --jobs 2 --offset-runs`` on run M's offset folders).
+It gave 15.13 ns at tt (sample 4, -7.44 mV) and 16.66 ns at ss_hot (sample 4, -7.75 mV), against
+14.56 and 16.28 ns without mismatch. The runs at ss_cold and ff_cold (sample 13 each) were stopped
+before they ended, so they are not recorded.
 
 12 Real-number model
 ====================
@@ -1307,3 +1478,8 @@ as if the capacitance of both halves had been given to each. Its layout still pa
 35.29 ns for the model against 36.12 ns for the transistors at tt, and 51.73 ns against 56.80 ns
 at ss_cold, so the model follows the fault (8.9 % apart) and the row model_settle_time (the
 settling row's 40 ns on the model's figure) fails at ss_cold.
+
+With the reset in track the hold no longer slews from the previous sample, and in run M the fault
+cm1_double_area gave 39.2 ns of model settling at ss_cold (37.3, 28.7 and 22.5 ns at the other
+corners), under the 40 ns it must exceed. It stays in as a listed miss, and no planted circuit
+fault moves a model figure now.

@@ -1,6 +1,6 @@
-===========================
+=========================
 Sutor design review table
-===========================
+=========================
 
 1 Findings and their cover
 ==========================
@@ -232,8 +232,9 @@ all four corners.
 
 The drawn core (run G) was reviewed with per-device noise and operating-point runs on the
 schematic OTA, and the plan was fixed for each finding. The table gives the failing case, its
-severity, the fix as built, and the test or run that covers it with its result. Run J is
-``.ci/run`` on a clean clone at commit dadb7e9, with the full reset in track.
+severity, the fix as built or tried, and the test or run that covers it with its result. Run M is
+``.ci/run`` on a clean clone at commit 5834947, on the sizes of run G with the full reset in track.
+Run L is the same on the trial sizes u10 of the design notes' section 8.5, which were not kept.
 
 .. list-table::
    :header-rows: 1
@@ -248,25 +249,24 @@ severity, the fix as built, and the test or run that covers it with its result. 
      - Stage 1 runs in strong inversion at 0.5 um, with loads as noisy as the input pair (noise
        at ff_cold, 125 C: M3 187 uV, M1 147 uV).
      - blocks noise and dc_gain
-     - Tried: input pair 24 um at 1 um, loads 25 um at 1 um, Cm1 near 3 pF (design notes,
-       section 8.5). Not kept.
-     - The trial's noise bench read 290.5 uV at ff_cold and 277.9 uV at tt (sim, drawn core),
-       but the trial missed other rows. The present sizes keep the finding open (noise listed).
+     - Tried in u10: input pair 24 um at 1 um, loads 25 um at 1 um, Cm1 about 4.3 pF with the
+       stage-1 tail at 13 x nb1 (design notes, section 8.5). Not kept.
+     - Run L: 260.9 uV at tt and 281.5 uV at ff_cold (125 C), but the offset read missed at
+       ss_hot (1.14 mV). Run M, present sizes: 415 uV at ff_cold. Listed under noise.
    * - D2
      - The stage-2 stack does not fit 1.08 V at ss_hot, so M6 sits near triode and both tails are
        in triode.
      - blocks noise and dc_gain
-     - Tried: stage 2 at 17 to 22 x nb2 with Cm2 near 1.75 pF, wider tails and a lower-density
-       pcm diode (section 8.5). Not kept.
-     - A schematic probe of the trial found both tails still in triode at every corner (t2
-       0.091 V against a Vdsat of 0.198 V at ss_hot). The design script now holds the o1 window
-       and the tails as constraints. Open (stage12-headroom listed).
+     - Tried in u10: stage 2 at 16 x nb2 with Cm2 about 2.5 pF, M6 at 56 um, wide stage-2 loads,
+       o1 raised by a smaller pcm diode and vcmi by a longer replica resistor. Not kept.
+     - A schematic probe of u10 found both tails saturated at every corner. The present sizes
+       keep the stage-2 pair 57.7 mV over Vdsat at ss_hot (run M). Listed (stage12-headroom).
    * - D3
      - Stage-3 gain is set by the 0.5 um sinks.
      - blocks dc_gain
-     - Not changed. The trials took the gain from the stage-2 cross devices instead, whose
-       mismatch margin was too thin (section 8.5).
-     - Open and listed under dc_gain.
+     - Tried in u10: the gain taken from the stage-2 cross devices at 1.089 times the diodes
+       instead, whose offset then followed the output common mode (section 8.5). Not kept.
+     - Run L: 72.1 dB at ss_hot. Run M, present sizes: 65.1 dB. Listed under dc_gain.
    * - D4
      - The design script was held to plan allocations and stretch goals, and its noise model read
        1.31 times low.
@@ -275,10 +275,9 @@ severity, the fix as built, and the test or run that covers it with its result. 
        the specification's rows with their margins, channel lengths are search variables, the
        noise model takes thermal and flicker noise from the tables and is calibrated on the
        noise bench, and a point that fails to bias is penalised (design notes, 9.6 to 9.9).
-     - pytest: the model lands within 0.1 % of the noise bench on the committed sizes (one
-       factor, 1.046, fitted on the same sizes). The search lands no feasible point, and on the
-       trial sizes of section 8.5 the model reads 410 uV against the bench's 299 uV. Listed
-       (design-script-search, rebuilt-sizes).
+     - pytest: the model lands within 5 % of the noise bench on the committed sizes. The search
+       lands no feasible point, and on u10 the model reads 57.7 ns of settling against the
+       bench's 31.2 ns. Listed (design-script-search, rebuilt-sizes).
    * - D5
      - The open OTA runs toward the rails in track, and at ff, 1.08 V and 125 C the flip kicks
        xp to 1.176 V and that sample errs by 2.51 mV.
@@ -286,7 +285,8 @@ severity, the fix as built, and the test or run that covers it with its result. 
      - Every stage is shorted on ph1: a transmission gate across o1, an NMOS across o2 and a
        transmission gate across the outputs, off in test modes 01 and 11 (design notes, 3.4).
      - Project rows function_fast_hot_low (held error at ff, 1.08 V, 125 C) and
-       top_plate_excursion. Sim at commit b606d26: 0.576 mV and 88 mV inside the rails at worst.
+       top_plate_excursion. Run M: 0.576 mV, and the top plates at least 88 mV
+       inside the rails. Met.
 
 5 Findings of the revised plan's review
 =======================================
@@ -307,31 +307,32 @@ three-node model. The table follows the same form.
      - k of at least 0.7 on 1 um sinks needs about 2.6 pF of sensing a side and breaks the node
        capacitance budgets.
      - blocks phase_margin, or power
-     - k is a printed figure of the script, not a constraint. C1 and CL count the sensing
-       capacitors, and the script can split each sink between ctl2 and ncm.
-     - The trials found the common-mode loops lose their margin through the large Cm1, not
-       through k: 39.5 deg at ff_cold with 9 um sensing capacitors, 58.6 deg with 12.7 um
-       (section 8.5). The present sizes give 91.1 deg (sim). Open (cmfb-divider listed).
+     - k is a printed figure of the script, not a constraint. In u10 the larger Cm1 coupled the
+       two common-mode loops, which sensing capacitors at 12.7 um (about 250 fF) mended.
+     - Run L: common-mode margins of at least 99.3 deg on u10. Run M, present sizes: at least 91.1 deg.
+       The outputs within 10 mV of vcm stay open (cmfb-divider listed).
    * - E2
      - The stage-2 loads cannot be both quiet and low in Vsg at ss_hot.
      - blocks noise or dc_gain
-     - The o1 window and the tails are constraints of the script.
+     - The o1 window and the tails are constraints of the script. In u10 the loads were wide for
+       a low Vsg, at about 0.75 of M6's gm.
      - See D2. Open.
    * - E3
      - 72 dB at ss_hot is at the edge with 1 um devices.
      - costs all dc_gain margin
      - The script's gain constraint is 71 dB at every corner, with a channel length for each
        device group.
-     - The search's least violation gives 61.2 dB at ss_hot on the model. Open.
+     - Run L: 72.1 dB at ss_hot on u10, not kept. Open.
    * - E4
      - Shorting only the outputs or only stage 1 leaves the other stages to integrate their
        offset.
      - costs settling margin on mismatch samples
      - The o1 pair, the o2 pair and the outputs are all shorted on ph1 (see D5).
-     - ``make settle-worst`` with the reset in (design notes, section 11.2).
+     - Settle row, run M: 17.25 ns at ss_cold. ``make settle-worst`` with the reset in:
+       15.13 ns at tt and 16.66 ns at ss_hot; ss_cold and ff_cold not recorded (listed).
    * - E5
      - The noise constraint left no room for the model's error.
      - costs noise margin
      - The sampled kT/C is counted at the bcs capacitance and the constraint is 285 uV on the
        calibrated model.
-     - pytest: the model within 5 % of the noise bench on the committed sizes (0.1 %).
+     - pytest: the model within 5 % of the noise bench on the committed sizes.

@@ -64,38 +64,40 @@ The test pins select one of four modes.
 
 ## 3 Results
 
-The figures below come from run G, `.ci/run` on a clean clone at commit 1a0399d, whose
+The figures below come from run M, `.ci/run` on a clean clone at commit 5834947, whose
 `signoff run signoff/sutor.toml -j 8` simulated sh_ota, sh_cmfb and sh_bias from their extracted
 layout (capacitance only) and the flip network, the test multiplexer and the logic from their
-netlists with estimated wire loads. The model rows come from the real-number model, whose
-parameters the same run took from block benches at each corner. The noise figures are estimates
-at 125 C from `.noise`, because ngspice has no periodic noise analysis. The datasheet
-(`doc/datasheet.rst`) gives every figure with its source, and the curves. Run H, the same on a clean
-clone at commit 9feadae, gave every row figure again, to the last printed digit.
+netlists with estimated wire loads. The OTA is reset in track on every stage. The model rows come
+from the real-number model, whose parameters the same run took from block benches at each corner.
+The noise figures are estimates at 125 C from `.noise`, because ngspice has no periodic noise
+analysis. The datasheet (`doc/datasheet.rst`) gives every figure with its source, and the curves.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| held error (mV) | <= 1.0 | 0.125 | 0.687 | 0.107 | 0.078 | met |
-| settling, 0.05 % (ns) | <= 40 | 15.98 | 16.24 | 27.04 | 15.05 | met; stretch 30 met |
-| phase margin (deg) | >= 55 | 62.9 | 64.5 | 63.6 | 61.1 | met |
-| common-mode phase margin (deg) | >= 45 | 91.6 | 91.9 | 92.7 | 90.7 | met |
+| held error (mV) | <= 1.0 | 0.128 | 0.349 | 0.108 | 0.084 | met |
+| held error at ff, 1.08 V, 125 C (mV) | <= 1.0 |  |  |  | 0.576 | met |
+| top plates beyond the rails, negative inside (mV) | <= 0 | -299 | -88 | -230 | -303 | met |
+| settling, 0.05 % (ns) | <= 40 | 14.56 | 16.28 | 17.25 | 14.58 | met |
+| phase margin (deg) | >= 55 | 61.3 | 63.3 | 62.3 | 59.0 | met |
+| common-mode phase margin (deg) | >= 45 | 91.8 | 92.1 | 92.8 | 91.1 | met |
 | start-up (us) | <= 10 | 0.80 | 0.91 | 0.84 | 0.78 | met |
-| DC gain (dB) | >= 70 | 73.5 | 65.0 | 75.4 | 77.5 | missed at ss_hot |
-| SFDR (dB) | >= 60 | 86.7 | 76.6 | 66.3 | 100.2 | met |
-| noise at 125 C (uVrms) | <= 300 | 384 | 364 | 364 | 409 | missed |
-| power (mW) | <= 3.6 | 2.57 | | | | met |
-| offset read error, worst of 20 (mV) | <= 0.3 | 0.044 | 0.238 | 0.161 | 0.017 | met |
-| offset sigma, 20 samples (mV) | stretch <= 2 | 2.01 | | | | stretch missed |
-| model settling against transistors (%) | <= 10 | 3.25 | 0.46 | 7.17 | 3.29 | met |
-| model settling time (ns) | <= 40 | 15.46 | 16.31 | 25.10 | 15.55 | met |
-| model SFDR, 4096 samples (dB) | >= 60 | 84.2 | 83.5 | 85.8 | 84.6 | met |
+| DC gain (dB) | >= 70 | 73.5 | 65.1 | 75.4 | 77.6 | missed at ss_hot |
+| SFDR (dB) | >= 60 | 86.7 | 76.6 | 66.3 | 99.5 | met |
+| noise at 125 C (uVrms) | <= 300 | 390 | 368 | 368 | 415 | missed at tt, ss_hot, ss_cold, ff_cold |
+| power (mW) | <= 3.6 | 2.57 |  |  |  | met |
+| offset read error, worst of 20 (mV) | <= 0.3 | 0.043 | 0.182 | 0.161 | 0.023 | met |
+| offset sigma, 20 samples (mV) | stretch <= 2 | 4.10 |  |  |  | stretch missed |
+| model settling against transistors (%) | <= 10 | 2.06 | 6.37 | 2.53 | 4.83 | met |
+| model settling time (ns) | <= 40 | 14.26 | 15.24 | 16.82 | 13.87 | met |
+| model SFDR, 4096 samples (dB) | >= 60 | 84.0 | 83.4 | 85.6 | 84.4 | met |
 | switch S1 Ron (ohm) | <= 150 | 124 | 228 | 554 | 67 | missed at ss_hot, ss_cold |
 | switch S2 Ron at vcmi (ohm) | <= 2000 | 525 | 727 | 1576 | 313 | met |
 | switch S3 Ron (ohm) | <= 450 | 219 | 408 | 968 | 118 | missed at ss_cold |
-| test-mode loop phase margin (deg) | >= 45 | 56.2 | 60.4 | 47.6 | 53.1 | met |
+| test-mode loop phase margin (deg) | >= 45 | 54.5 | 59.0 | 46.2 | 50.9 | met |
 | bias read error at atb (%) | <= 5 | 0.16 | 1.14 | 1.28 | 1.59 | met |
-| stage-2 pair Vds over Vdsat (mV) | >= 0 | 312 | 57.1 | 265 | 535 | met |
-| held point against transient, worst of three benches (mV) | <= 5 | 1.25 | 0.70 | 0.70 | 2.51 | met |
+| stage-2 pair Vds over Vdsat (mV) | >= 0 | 311.6 | 57.7 | 264.8 | 534.1 | met |
+| held point against transient, worst of three benches (mV) | <= 5 | 0.07 | 0.04 | 0.04 | 0.05 | met |
+
 
 The logic's rows are judged once. The table gives them from the same run.
 
@@ -113,15 +115,17 @@ rows of each block alone, extracted.
 
 | cell | area (um2) | block row | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| sh_ota | 11661 | phase margin in unity gain (deg), >= 55 | 65.7 | 67.5 | 65.6 | 64.1 |
+| sh_ota | 13012 | phase margin in unity gain (deg), >= 55 | 64.1 | 66.3 | 64.1 | 62.2 |
 | sh_cmfb | 3733 | settled control level error (mV), <= 10 | 4.70 | 3.79 | 3.75 | 8.54 |
 | sh_bias | 9914 | start-up (us), <= 10 | 0.80 | 0.91 | 0.84 | 0.78 |
 
-The four planted faults (S2's PMOS on the true phase, Cm1 at twice its area, the test pins swapped
-in the logic, and the MIM plates swapped in the layout) were each caught in the same run.
-Settling at the fixed-seed sample with the largest offset (`make settle-worst`, on run H's samples)
-is 17.2 ns at tt, 16.2 ns at ss_hot, 29.3 ns at ss_cold and 16.5 ns at ff_cold. The corner crossings (`make crossings`) miss the held error, the DC gain and S1 at 125 C, and these
-misses are listed (design notes, section 11).
+Three of the four planted faults (S2's PMOS on the true phase, the test pins swapped in the logic,
+and the MIM plates swapped in the layout) were caught in the same run. The fourth, Cm1 at twice its
+area, was not: with the reset in track the model's settling reaches only 39.2 ns at ss_cold, and
+the miss is listed. Settling at the fixed-seed sample with the largest offset (`make settle-worst`
+on run M's samples) is 15.13 ns at tt and 16.66 ns at ss_hot; ss_cold and ff_cold were not
+recorded. The corner crossings (`make crossings`) meet the held error everywhere and miss the DC
+gain at both hot crossings and S1 with bcs passives at ss_hot (design notes, section 11).
 
 ## 4 Set-up
 
@@ -141,6 +145,10 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`):
 make test
 ```
 
+Both commands work on a fresh clone, in either order. Each first builds what it needs: the Python
+environment in `build/venv` from `requirements.txt` (PyPI must be reachable) and the drawn core in
+`build/gds`. CI runs `make hold` first on its clean clone, then `make test`.
+
 `make logic` rebuilds the kit-cell netlist of the control logic from `rtl/sh_ctrl.sv`, and `make tables`
 sweeps the gm/ID tables (thermal and flicker noise included) and the bias block. `make search` runs
 the OTA design script's search on two processes, starting from the committed sizes, and records the
@@ -148,8 +156,9 @@ chosen point in `design/ota_point.txt`, whose status line says whether the point
 constraint of the script's model. `make sizes` turns that point into sizes in `build/sizes/` in
 seconds. `make noise-bench` runs the noise bench on the committed sizes and records the figures that
 calibrate the script's noise model (`design/noise_bench.txt`); it must be run again whenever
-`design/ota_sizes.spice` changes. The netlists still take the hand-tuned sizes of
-`design/ota_sizes.spice`, because no searched point has been chosen (design notes, section 9.9).
+`design/ota_sizes.spice` changes. The netlists take the hand-tuned sizes of
+`design/ota_sizes.spice`, because the script's search lands no feasible point (design notes,
+sections 8.5 and 9.9).
 
 `make layout` draws the OTA, the common-mode loop and the bias block into `build/gds/`, `make rules`
 checks LU.b and the wide-metal spacing on them, and `make plot` renders `doc/plots/core_layout.png`.
