@@ -39,7 +39,7 @@ xm10n outn ctl2 vss vss sg13_lv_nmos w={ota_w10} l={ota_l10} ng={ota_ng10}  $ ma
 * ph1 stops in test modes 01 and 11, so the unity-gain loop is never shorted.
 * Every stage is shorted, because a stage left open integrates its offset and
 * Miller-multiplies the reset capacitance of the stage before it.
-xr1n o1n  ph1  o1p  vss  sg13_lv_nmos w=32u l=0.5u ng=8  $ o1 rests near 0.45 V at ss_cold, where only an NMOS conducts
+xr1n o1n  ph1  o1p  vss  sg13_lv_nmos w=32u l=0.5u ng=8  $ o1 rests near 0.54 V at ss_cold, where a PMOS alone conducts poorly
 xr1p o1n  ph1b o1p  vdda sg13_lv_pmos w=16u l=0.5u ng=4  $ with xr1n, for the higher o1 of the fast corners
 xr2  o2p  ph1  o2n  vss  sg13_lv_nmos w=32u l=0.5u ng=8  $ o2 rests near 0.5 V
 xr3n outp ph1  outn vss  sg13_lv_nmos w=16u l=0.5u ng=4  $ outputs at vdd/2
