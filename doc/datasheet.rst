@@ -64,7 +64,10 @@ The top level is the subcircuit ``sutor_sh`` in ``ip/sutor_sh.spice``.
      - reset of the control logic, active low, asynchronous assertion
    * - atp, atn
      - output
-     - test pads; in modes 01 and 11 V(atp) - V(atn) equals the OTA's input offset
+     - test pads; in modes 01 and 11 V(atp) - V(atn) equals the OTA's input offset, read by a
+       tester input of 1 Mohm or more to ground in parallel with 20 pF on each pad (a lower
+       resistance draws more current through the two crossed pad routes, whose mismatched drops
+       add to the read error)
    * - atb
      - output
      - test pad; in modes 10 and 11 it carries a 10 uA copy of the bias current into the tester's
@@ -224,7 +227,7 @@ at each corner. Rows marked "tt only" are specified at the typical corner, and t
      - ff_cold
      - source
      - status
-   * - held error (mV)
+   * - held error, 8 levels within +-0.45 V differential (mV)
      - <= 1.0
      - 0.128
      - 0.349
@@ -304,7 +307,8 @@ at each corner. Rows marked "tt only" are specified at the typical corner, and t
      -
      - extracted
      - met
-   * - offset read error, worst of 20 samples (mV)
+   * - offset read error, worst of 20 samples, each pad loaded by 1 Mohm in parallel with 20 pF
+       (mV)
      - <= 0.3
      - 0.043
      - 0.182
@@ -398,7 +402,8 @@ The project adds rows of its own, which the table gives in the same way.
      - 534.1
      - extracted
      - met
-   * - held error at ff, 1.08 V, 125 C, ff_cold column (mV)
+   * - held error at ff, 1.08 V, 125 C, 8 levels within +-0.45 V differential, ff_cold column
+       (mV)
      - <= 1.0
      -
      -
@@ -431,9 +436,9 @@ The project adds rows of its own, which the table gives in the same way.
      - model
      - met
 
-Settling at the fixed-seed mismatch sample with the largest offset (about 5.3 mV) is 17.2 ns at
-tt, 16.2 ns at ss_hot, 29.3 ns at ss_cold and 16.5 ns at ff_cold (``make settle-worst`` on run H's
-offset samples, extracted).
+Settling at the fixed-seed mismatch sample with the largest offset (``make settle-worst`` on run
+M's offset samples, extracted) is 15.13 ns at tt and 16.66 ns at ss_hot; ss_cold and ff_cold were
+not recorded.
 
 Three more project rows hold the operating point of the small-signal benches to that of their
 transient within 5 mV. The worst was 0.07 mV (loop and open-loop benches, tt).

@@ -50,7 +50,7 @@ The top level is the subcircuit `sutor_sh` in `ip/sutor_sh.spice`.
 | ck1, ck2 | in | track and hold clocks, 10 MHz, non-overlapping |
 | tm0, tm1 | in | test mode, static |
 | rst_n | in | reset of the control logic, active low |
-| atp, atn | out | test pads: held output in test mode, atp - atn = +Vos |
+| atp, atn | out | test pads: held output in test mode, atp - atn = +Vos, read by a tester input of 1 Mohm or more to ground in parallel with 20 pF on each pad |
 | atb | out | test pad: 10 uA bias copy in test mode |
 
 The test pins select one of four modes.
@@ -74,8 +74,8 @@ analysis. The datasheet (`doc/datasheet.rst`) gives every figure with its source
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| held error (mV) | <= 1.0 | 0.128 | 0.349 | 0.108 | 0.084 | met |
-| held error at ff, 1.08 V, 125 C (mV) | <= 1.0 |  |  |  | 0.576 | met |
+| held error, 8 levels within +-0.45 V differential (mV) | <= 1.0 | 0.128 | 0.349 | 0.108 | 0.084 | met |
+| held error at ff, 1.08 V, 125 C, 8 levels within +-0.45 V differential (mV) | <= 1.0 |  |  |  | 0.576 | met |
 | top plates beyond the rails, negative inside (mV) | <= 0 | -299 | -88 | -230 | -303 | met |
 | settling, 0.05 % (ns) | <= 40 | 14.56 | 16.28 | 17.25 | 14.58 | met |
 | phase margin (deg) | >= 55 | 61.3 | 63.3 | 62.3 | 59.0 | met |
